@@ -1,0 +1,3 @@
+.subckt tnet in out vg s vss
+r0 vdd vss 1e9
+.ends
