@@ -1,11 +1,20 @@
-conversion test
-vsup vdd 0 {vdd}
-x1 vdd 0 a b 0 0 0 0 if_buffer
-r1 a 0 1k
-r2 b 0 1k
+susfmtia conversion gain, 100 mhz to 10 mhz at 1.6 ua
+.include ../cells/susfmtia.spice
+.include fixture.inc
+.param supply_ac=0 dark=15.5n ipd_dc=1.6u ipd_ac=0 ipd_rf=1.6u ipd_phase=0
+.param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
+.param lo_amp=0.4
+
+xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
+
+* lo through a coupling capacitor and 50 ohm
+vlo los 0 dc 0 sin(0 {lo_amp} 90e6)
+rlo los loc 50
+clo loc lo 10p
+
+.tran 20p 600n 0 20p
 .control
-op
-print v(vdd)
-echo "gain_ohm = 1"
+run
+wrdata conversion.txt v(ifp)-v(ifn)
 .endc
 .end

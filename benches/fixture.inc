@@ -1,0 +1,32 @@
+* supply, with an ac term for the rejection deck
+vsup vdd 0 dc {vdd} ac {supply_ac}
+
+* avalanche photodiode: dark current, bias current and 100 mhz tone
+ipd 0 pd dc {dark+ipd_dc} ac {ipd_ac} sin({dark+ipd_dc} {ipd_rf} 100e6 0 0 {ipd_phase})
+cpd pd 0 2p
+rpd pd inp 50
+
+* matched dummy on the other input
+cdm dm 0 2p
+rdm dm inn 50
+
+* reference current, with the source's own impedance
+iref vdd iref dc 10u
+riref iref 0 1meg
+ciref iref 0 0.5p
+
+* rf clock through 50 ohm, 200 ps edges
+vclk clk 0 pulse(0 {vdd*clk_on} {clk_delay} 200p 200p 4.8n 10n)
+rclk clk rfclk 50
+
+* test pins from a logic driver
+vten ten 0 pwl(0 0 {ten_at} 0 {ten_at+200p} {vdd*ten})
+rten ten test_en 1k
+va0 a0x 0 pwl(0 0 {ten_at} 0 {ten_at+200p} {vdd*code0})
+ra0 a0x amp0 1k
+va1 a1x 0 pwl(0 0 {ten_at} 0 {ten_at+200p} {vdd*code1})
+ra1 a1x amp1 1k
+
+* adc samplers
+xcsp ifp 0 cap_cmim w=36.5u l=36.5u
+xcsn ifn 0 cap_cmim w=36.5u l=36.5u
