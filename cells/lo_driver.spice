@@ -1,3 +1,56 @@
 .subckt lo_driver lo tmid vg ib vdd vss
-r0 vdd vss 1e9
+
+* constant-gm core
+xmn1 ncg ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; sets beta, about 13 ua at typical
+xmn2 npg ncg nrs vss sg13_lv_nmos w=6.8u l=1u ng=4     ; k = 4
+xrs1 nrs nrs1 vss rhigh w=1u l=1.8u                    ; three units, 8.5 kohm
+xrs2 nrs1 nrs2 vss rhigh w=1u l=1.8u
+xrs3 nrs2 vss vss rhigh w=1u l=1.8u
+xmp1 ncg npg vdd vdd sg13_lv_pmos w=8u l=2u            ; long for mirror accuracy
+xmp2 npg npg vdd vdd sg13_lv_pmos w=8u l=2u
+
+* start-up
+xmsu1 nstart vss vdd vdd sg13_lv_pmos w=0.5u l=10u     ; weak pull-up, under 1 ua
+xmsu2 nstart ncg vss vss sg13_lv_nmos w=1u l=0.5u      ; holds nstart near 0 once live
+xmsu3 npg nstart ncg vss sg13_lv_nmos w=1u l=0.5u      ; off when live, vgs below 0
+
+* lo bias at vdd/2
+xrdiv1 vdd ref vss rhigh w=0.5u l=30u                  ; 90 kohm, 7 ua
+xrdiv2 ref vss vss rhigh w=0.5u l=30u
+xcref ref vss cap_cmim w=30u l=30u                     ; 1.35 pf, ref ripple under 10 mv
+xrbias lo ref vss rhigh w=0.5u l=30u                   ; 90 kohm, corner with 10 pf far below 90 mhz
+
+* limiter
+xmptd ntd npg vdd vdd sg13_lv_pmos w=8u l=2u           ; copy of the core current
+xmntd ntd ntd vss vss sg13_lv_nmos w=6u l=1u ng=2      ; low overdrive for tail headroom
+xcntd ntd vss cap_cmim w=20u l=20u                     ; keeps the tail gate still
+xmtail tail ntd vss vss sg13_lv_nmos w=36u l=1u ng=12  ; 6x, 77 ua at typical
+xmlo vgdummy lo tail vss sg13_lv_nmos w=40u l=0.5u ng=8 ; wide so tail keeps 0.25 v
+xmref vg ref tail vss sg13_lv_nmos w=40u l=0.5u ng=8
+xrla top vg vss rhigh w=1u l=1.4u                      ; 2.2 kohm, i*r about 170 mv
+xrlb top vgdummy vss rhigh w=1u l=1.4u
+
+* dummy gate load
+xmdummya vss vgdummy vss vss sg13_lv_nmos w=6u l=0.5u  ; as the two shunt gates
+xmdummyb vss vgdummy vss vss sg13_lv_nmos w=6u l=0.5u
+xcdummy vgdummy vss cparasitic c=20f                   ; as the vg wiring
+
+* level shift and replica
+* The top source is trimmed a little below 2x tail so the trough sits at vth + 70 mV.
+xmtop top npg vdd vdd sg13_lv_pmos w=94u l=2u ng=12    ; about 2x tail
+xctop top vss cap_cmim w=36u l=36u                     ; 1.9 pf, absorbs limiter switching current
+xrt top rgate vss rhigh w=1u l=1.4u                    ; equal to the loads
+xreplica rgate rgate rsource vss sg13_lv_nmos w=24u l=0.5u ng=4 ; four shunt fingers, vov about 70 mv
+
+* tmid buffer
+* The amplifier drives the sink gate, not rsource, so it carries no replica current.
+xmbias ib ib vdd vdd sg13_lv_pmos w=4u l=2u
+xmotatail otatail ib vdd vdd sg13_lv_pmos w=4u l=2u    ; 10 ua
+xmina otamirror rsource otatail otatail sg13_lv_pmos w=8u l=1u ; own well, input down to 0.25 v
+xminb sinkgate tmid otatail otatail sg13_lv_pmos w=8u l=1u
+xmmira otamirror otamirror vss vss sg13_lv_nmos w=1u l=1u
+xmmirb sinkgate otamirror vss vss sg13_lv_nmos w=1u l=1u
+xmsink rsource sinkgate vss vss sg13_lv_nmos w=20u l=1u ng=10 ; 160 ua at fast_hot with 0.25 v
+xcmiller sinkgate rsource cap_cmim w=14u l=14u         ; 0.3 pf, sets the loop bandwidth
+xcout rsource vss cap_cmim w=20u l=20u                 ; 0.6 pf against lo kicks
 .ends

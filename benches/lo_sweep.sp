@@ -1,0 +1,59 @@
+lo driver gate drive versus lo amplitude
+.include ../cells/lo_driver.spice
+.param loamp=0.4
+
+vsup vdd 0 {vdd}
+iib ib 0 10u
+
+* lo source
+vlo losource 0 sin(0 {loamp} 90meg)
+rlo losource locouple 50
+clo locouple lo 10p
+
+xdut lo tmid vg ib vdd 0 lo_driver
+
+* both feedback shunts and the gate wiring
+xm1a ta vg tmid 0 sg13_lv_nmos w=6u l=0.5u
+xm1b tb vg tmid 0 sg13_lv_nmos w=6u l=0.5u
+rta thold ta 1.5k
+rtb thold tb 1.5k
+vthold thold 0 0.3
+xcwire vg 0 cparasitic c=20f
+
+.control
+op
+let vth_mv = @n.xdut.xreplica.nsg13_lv_nmos[vth] * 1000
+echo "vth_mv = $&vth_mv"
+
+tran 20p 700n
+let vgate = v(vg) - v(tmid)
+meas tran trough min vgate from=400n to=622.222n
+meas tran crest max vgate from=400n to=622.222n
+meas tran vgmax max v(vg) from=400n to=622.222n
+meas tran vddavg avg v(vdd) from=400n to=622.222n
+meas tran iddavg avg i(vsup) from=400n to=622.222n
+let trough_mv = trough * 1000
+let crest_mv = crest * 1000
+let gate_margin_mv = (vddavg - vgmax) * 1000
+let idd_ma = -iddavg * 1000
+echo "trough_mv = $&trough_mv"
+echo "crest_mv = $&crest_mv"
+echo "gate_margin_mv = $&gate_margin_mv"
+echo "idd_ma = $&idd_ma"
+
+* 10 to 90 percent edges, each taken after the opposite mid crossing
+let low = trough + 0.1 * (crest - trough)
+let mid = trough + 0.5 * (crest - trough)
+let high = trough + 0.9 * (crest - trough)
+meas tran tdown when vgate=$&mid fall=1 td=500n
+meas tran tup when vgate=$&mid rise=1 td=500n
+meas tran rise trig vgate val=$&low rise=1 td=$&tdown targ vgate val=$&high rise=1 td=$&tdown
+meas tran fall trig vgate val=$&high fall=1 td=$&tup targ vgate val=$&low fall=1 td=$&tup
+let rise_ns = rise * 1e9
+let fall_ns = fall * 1e9
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+
+wrdata lo_sweep.txt v(vg)-v(tmid)
+.endc
+.end

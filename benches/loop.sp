@@ -1,0 +1,52 @@
+susfmtia differential loop gain at the lo extremes
+.include ../cells/susfmtia.spice
+.include fixture.inc
+.param supply_ac=0 dark=15.5n ipd_dc=1.6u ipd_ac=0 ipd_rf=0 ipd_phase=0
+.param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
+.param lo_extreme=-1
+
+xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn vdd 0 susfmtia_open
+
+* loop probe, zero at dc
+vprp fbp ampp dc 0 ac 0.5
+vprn fbn ampn dc 0 ac 0.5 180
+
+* lo held through 50 ohm beyond the on-chip bias, so the limiter switches fully;
+* the transient runs the lo at 0.4 v peak to find the gate drive's own swing
+vlo los lox dc {vdd/2} sin({vdd/2} 0.4 90e6)
+vlox lox 0 dc {lo_extreme*0.4}
+rlo los lo 50
+
+.control
+* this run's extreme, then both extremes of the gate drive
+op
+let held = v(lox)
+set held = $&held
+let gate = 1000 * (v(xdut.vg) - v(xdut.tmid))
+echo "gate_drive_mv = $&gate"
+alter vlox dc = -0.4
+op
+let trough = 1000 * (v(xdut.vg) - v(xdut.tmid))
+set trough = $&trough
+alter vlox dc = 0.4
+op
+let crest = 1000 * (v(xdut.vg) - v(xdut.tmid))
+set crest = $&crest
+
+* gate swing with the lo running
+alter vlox dc = 0
+tran 20p 160n 0 20p
+let drive = 1000 * (v(xdut.vg) - v(xdut.tmid))
+meas tran drive_pp pp drive from=100n to=155.555n
+let error = 100 * abs($crest - $trough - drive_pp) / drive_pp
+echo "drive_trough_mv = $trough"
+echo "drive_crest_mv = $crest"
+echo "drive_error_pct = $&error"
+
+* loop gain at this run's extreme
+alter vlox dc = $held
+ac dec 40 100k 10g
+let loop = -(v(ampp) - v(ampn)) / (v(fbp) - v(fbn))
+wrdata loop.txt loop
+.endc
+.end
