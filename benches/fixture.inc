@@ -1,5 +1,5 @@
-* supply, with an ac term for the rejection deck
-vsup vdd 0 dc {vdd} ac {supply_ac}
+* supply, with an ac term for the rejection deck and a ramp from 0 for start-up
+vsup vdd 0 dc {vdd} ac {supply_ac} pwl(0 {vdd*(1-ramp)} 1u {vdd})
 
 * avalanche photodiode: dark current, bias current and 100 mhz tone
 ipd 0 pd dc {dark+ipd_dc} ac {ipd_ac} sin({dark+ipd_dc} {ipd_rf} 100e6 0 0 {ipd_phase})
@@ -11,7 +11,7 @@ cdm dm 0 2p
 rdm dm inn 50
 
 * reference current, with the source's own impedance
-iref vdd iref dc 10u
+iref vdd iref dc 10u pwl(0 {10u*(1-ramp)} 1u 10u)
 riref iref 0 1meg
 ciref iref 0 0.5p
 

@@ -6,6 +6,18 @@
     measure.py margin FILE [--name X]
     measure.py settle FILE --start T --tolerance V [--column K] [--name X] [--scale S]
     measure.py mean   FILE --freq F --start T --periods N [--column K] [--name X] [--scale S]
+    measure.py startup FILE --start T --tolerance V --freq F --share R
+    measure.py testmode FILE --external A --start T --second T2 --periods N
+    measure.py psrr FILE [FILE ...] [--upto F]
+
+startup reads the output common mode (column 1) and the gate drive (column 2):
+settle_us is the later of the common mode settling within the tolerance and the
+gate drive's swing over each period of F settling within the share R of its last
+value. psrr reads, from each AC run, the differential output and the gate drive per
+volt of supply (columns 1 and 2), and gives the worst rejection up to F (20 MHz)
+over all runs, where it falls, and the largest gate-drive ripple. testmode reads the IF output (column 1) and the injector current (column 2):
+the gain with external injection of amplitude A in the window from T, against the
+gain in the window from T2 referred to the injector's 100 MHz fundamental.
 
 Each prints `name = value`. Columns count from 1 over the value columns of the
 file; wrdata repeats the scale before every vector, so value K is column 2K.
@@ -95,10 +107,14 @@ def margin(freq, loop):
 
 
 def settle(time, value, start, tolerance):
-    """Time from start after which the value stays within tolerance of its last value."""
+    """Time from start after which the value stays within tolerance of its final value,
+    the mean over the last tenth of the run."""
     if tolerance <= 0:
         raise MeasureError("the tolerance must be positive")
-    final = value[-1]
+    if start >= time[-1]:
+        raise MeasureError("the start is after the end of the run")
+    tail = time >= time[-1] - 0.1 * (time[-1] - start)
+    final = numpy.mean(value[tail])
     outside = numpy.nonzero((numpy.abs(value - final) > tolerance) & (time >= start))[0]
     if len(outside) == 0:
         return 0.0
@@ -108,6 +124,63 @@ def settle(time, value, start, tolerance):
     if time[-1] - time[last + 1] < 0.1 * (time[-1] - start):
         raise MeasureError("the waveform settles only in the last tenth of the run, so it may not have settled")
     return time[last + 1] - start
+
+
+def envelope(time, value, freq, start):
+    """Half the peak-to-peak swing over each whole period of freq from start, at each period's end."""
+    period = 1 / freq
+    count = int((time[-1] - start) / period * (1 + 1e-9))
+    if count < 3:
+        raise MeasureError("fewer than three periods after the start")
+    ends, swings = [], []
+    for index in range(count):
+        low, high = start + index * period, start + (index + 1) * period
+        inside = (time >= low) & (time <= high)
+        if inside.sum() < 4:
+            raise MeasureError(f"too few points in the period from {low:g} s")
+        ends.append(high)
+        swings.append((value[inside].max() - value[inside].min()) / 2)
+    return numpy.array(ends), numpy.array(swings)
+
+
+def startup(time, common, drive, start, tolerance, freq, share):
+    """Later of the common-mode settling and the settling of the gate drive's swing, from start."""
+    common_time = settle(time, common, start, tolerance)
+    ends, swings = envelope(time, drive, freq, start)
+    if swings[-1] <= 0:
+        raise MeasureError("the gate drive has no swing at the end of the run")
+    drive_time = settle(ends, swings, start, share * swings[-1])
+    return max(common_time, drive_time), common_time, drive_time
+
+
+def gain_error(time, output, current, external, start, second, periods, intermediate=10e6, radio=100e6):
+    """Percent by which the injector's gain, referred to its own fundamental, differs from the external gain."""
+    if external <= 0:
+        raise MeasureError("the external amplitude must be positive")
+    outside = tone(time, output, intermediate, start, periods) / external
+    fundamental = tone(time, current, radio, second, periods * radio / intermediate)
+    if fundamental <= 0:
+        raise MeasureError("the injector current has no fundamental")
+    inside = tone(time, output, intermediate, second, periods) / fundamental
+    return 100 * abs(inside / outside - 1), outside, inside, fundamental
+
+
+def rejection(runs, upto=20e6):
+    """Worst rejection in dB over (freq, gain, gate) runs up to upto, its frequency, and the worst gate ripple."""
+    if not runs:
+        raise MeasureError("no rejection runs")
+    worst, where, ripple = None, None, 0.0
+    for freq, gain, gate in runs:
+        band = freq <= upto * (1 + 1e-9)
+        if band.sum() < 2 or freq[0] > 1e3:
+            raise MeasureError("a rejection run does not cover dc to 20 MHz")
+        index = numpy.argmax(gain[band])
+        if worst is None or gain[band][index] > worst:
+            worst, where = gain[band][index], freq[band][index]
+        ripple = max(ripple, float(gate[band].max()))
+    if worst <= 0:
+        raise MeasureError("the output does not respond to the supply at all, which no real circuit does")
+    return -20 * math.log10(worst), where, ripple
 
 
 def read_loop(path):
@@ -125,8 +198,9 @@ def read_loop(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from ngspice wrdata files")
-    parser.add_argument("kind", choices=["tone", "swing", "mean", "margin", "settle"])
-    parser.add_argument("file")
+    parser.add_argument("kind", choices=["tone", "swing", "mean", "margin", "settle", "startup", "testmode", "psrr"])
+    parser.add_argument("--upto", type=float, default=20e6)
+    parser.add_argument("file", nargs="+")
     parser.add_argument("--freq", type=float)
     parser.add_argument("--start", type=float)
     parser.add_argument("--periods", type=int)
@@ -134,10 +208,27 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float)
     parser.add_argument("--scale", type=float, default=1.0)
     parser.add_argument("--name")
+    parser.add_argument("--share", type=float)
+    parser.add_argument("--external", type=float)
+    parser.add_argument("--second", type=float)
     arguments = parser.parse_args(argv)
     needed = {"tone": ("freq", "start", "periods"), "swing": ("freq", "start", "periods"), "mean": ("freq", "start", "periods"),
-              "settle": ("start", "tolerance"), "margin": ()}[arguments.kind]
+              "settle": ("start", "tolerance"), "margin": (), "startup": ("start", "tolerance", "freq", "share"),
+              "testmode": ("external", "start", "second", "periods"), "psrr": ()}[arguments.kind]
     try:
+        if len(arguments.file) > 1 and arguments.kind != "psrr":
+            raise MeasureError(f"{arguments.kind} reads one file")
+        if arguments.kind == "psrr":
+            runs = []
+            for path in arguments.file:
+                freq, gain = read(path, 1)
+                runs.append((freq, gain, read(path, 2)[1]))
+            worst, where, ripple = rejection(runs, arguments.upto)
+            print(f"rejection_db = {worst:.4g}")
+            print(f"worst_freq_mhz = {where / 1e6:.4g}")
+            print(f"gate_ripple_vv = {ripple:.4g}")
+            return 0
+        arguments.file = arguments.file[0]
         for key in needed:
             if getattr(arguments, key) is None:
                 raise MeasureError(f"{arguments.kind} needs --{key}")
@@ -146,6 +237,23 @@ def main(argv=None):
             name = arguments.name or "phase_margin_deg"
             print(f"{name} = {degrees:.4g}")
             print(f"crossover_mhz = {crossing / 1e6:.4g}")
+            return 0
+        if arguments.kind == "startup":
+            time, common = read(arguments.file, 1)
+            drive = read(arguments.file, 2)[1]
+            later, common_time, drive_time = startup(time, common, drive, arguments.start, arguments.tolerance, arguments.freq, arguments.share)
+            print(f"settle_us = {later * 1e6:.4g}")
+            print(f"cm_settle_us = {common_time * 1e6:.4g}")
+            print(f"lo_settle_us = {drive_time * 1e6:.4g}")
+            return 0
+        if arguments.kind == "testmode":
+            time, output = read(arguments.file, 1)
+            current = read(arguments.file, 2)[1]
+            error, outside, inside, fundamental = gain_error(time, output, current, arguments.external, arguments.start, arguments.second, arguments.periods)
+            print(f"gain_error_pct = {error:.4g}")
+            print(f"external_gain_ohm = {outside:.5g}")
+            print(f"test_gain_ohm = {inside:.5g}")
+            print(f"injector_fundamental_ua = {fundamental * 1e6:.4g}")
             return 0
         time, value = read(arguments.file, arguments.column)
         if arguments.kind == "settle":

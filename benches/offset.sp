@@ -1,7 +1,7 @@
 susfmtia if output offset, dark photodiode
 .include ../cells/susfmtia.spice
 .include fixture.inc
-.param supply_ac=0 dark=15.5n ipd_dc=0 ipd_ac=0 ipd_rf=0 ipd_phase=0
+.param ramp=0 supply_ac=0 dark=15.5n ipd_dc=0 ipd_ac=0 ipd_rf=0 ipd_phase=0
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia

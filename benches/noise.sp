@@ -1,0 +1,47 @@
+susfmtia input current noise at 100 mhz at the lo extremes
+.include ../cells/susfmtia.spice
+.include fixture.inc
+.param ramp=0 supply_ac=0 dark=15.5n ipd_dc=1.6u ipd_ac=1 ipd_rf=0 ipd_phase=0
+.param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
+.param lo_extreme=-1
+
+xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
+
+* lo held through 50 ohm as in the loop deck, and run at 0.4 v peak for the gate swing
+vlo los lox dc {vdd/2} sin({vdd/2} 0.4 90e6)
+vlox lox 0 dc {lo_extreme*0.4}
+rlo los lo 50
+
+* the clocked circuit's noise is an estimate: .noise at a held gate drive, referred to the
+* photodiode current at the core outputs, ahead of the if filter
+.control
+op
+let held = v(lox)
+set held = $&held
+let gate = 1000 * (v(xdut.xch.vg) - v(xdut.xch.tmid))
+echo "gate_drive_mv = $&gate"
+alter vlox dc = -0.4
+op
+let trough = 1000 * (v(xdut.xch.vg) - v(xdut.xch.tmid))
+set trough = $&trough
+alter vlox dc = 0.4
+op
+let crest = 1000 * (v(xdut.xch.vg) - v(xdut.xch.tmid))
+set crest = $&crest
+alter vlox dc = 0
+tran 20p 160n 0 20p
+let drive = 1000 * (v(xdut.xch.vg) - v(xdut.xch.tmid))
+meas tran drive_pp pp drive from=100n to=155.555n
+let error = 100 * abs($crest - $trough - drive_pp) / drive_pp
+echo "drive_trough_mv = $trough"
+echo "drive_crest_mv = $crest"
+echo "drive_error_pct = $&error"
+
+alter vlox dc = $held
+noise v(xdut.outp, xdut.outn) ipd lin 1 100e6 100e6
+let input_pa_rthz = 1e12 * inoise_spectrum
+let output_nv_rthz = 1e9 * onoise_spectrum
+echo "input_pa_rthz = $&input_pa_rthz"
+echo "output_nv_rthz = $&output_nv_rthz"
+.endc
+.end
