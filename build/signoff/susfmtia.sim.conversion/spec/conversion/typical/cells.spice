@@ -1,5 +1,0 @@
-* The cells of bench conversion
-* if_buffer
-.subckt if_buffer inp inn outp outn ib vdd vss
-r0 vdd vss 1e9
-.ends if_buffer
