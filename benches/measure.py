@@ -85,8 +85,9 @@ def mean(time, value, freq, start, periods):
 
 
 def margin(freq, loop):
-    """Phase margin in degrees and the crossover frequency of a loop gain T,
-    positive at low frequency for negative feedback: 180 + arg T where |T| falls through 1."""
+    """Phase margin in degrees and its crossover frequency for a loop gain T that is
+    positive at low frequency under negative feedback: 180 + arg T at each frequency
+    where |T| passes through 1, the least of them."""
     if len(freq) < 3 or numpy.any(numpy.diff(freq) <= 0):
         raise MeasureError("the loop gain needs at least three points in rising frequency")
     magnitude = numpy.abs(loop)
@@ -94,16 +95,21 @@ def margin(freq, loop):
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so it has no crossover")
     if numpy.real(loop[0]) <= 0:
         raise MeasureError("the loop gain is not positive at the lowest frequency, so the feedback is not negative there")
-    below = numpy.nonzero(magnitude <= 1)[0]
-    if len(below) == 0:
+    phase = numpy.unwrap(numpy.angle(loop))
+    above = magnitude > 1
+    crossings = numpy.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
         raise MeasureError("the loop gain never falls to 1")
-    index = below[0]
-    phase = numpy.unwrap(numpy.angle(loop[: index + 1]))
-    low, high = numpy.log(magnitude[index - 1]), numpy.log(magnitude[index])
-    share = low / (low - high)
-    crossing = math.exp(math.log(freq[index - 1]) + share * (math.log(freq[index]) - math.log(freq[index - 1])))
-    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return 180 + math.degrees(angle), crossing
+    worst = None
+    for index in crossings:
+        low, high = numpy.log(magnitude[index]), numpy.log(magnitude[index + 1])
+        share = low / (low - high)
+        crossing = math.exp(math.log(freq[index]) + share * (math.log(freq[index + 1]) - math.log(freq[index])))
+        angle = math.degrees(phase[index] + share * (phase[index + 1] - phase[index]))
+        degrees = 180 + angle
+        if worst is None or degrees < worst[0]:
+            worst = (degrees, crossing)
+    return worst
 
 
 def settle(time, value, start, tolerance):

@@ -1,7 +1,7 @@
 .subckt tnet in out vg s vss
 
 * t-network resistors, drawn wide for matching
-xr2 in t vss rhigh w=2u l=4.2u
+xr2 in t vss rhigh w=2u l=8.4u
 xr1 t out vss rhigh w=2u l=21.4u
 
 * r1 bypass: holds k1 at 10 MHz but lowers the feedback impedance at 100 MHz

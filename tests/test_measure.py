@@ -1,0 +1,268 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def sampled(stop, step=0.1e-9):
+    return numpy.arange(0, stop + step / 2, step)
+
+
+def write(path, *columns):
+    # wrdata's layout: the scale before every vector
+    scale = columns[0]
+    table = numpy.column_stack([part for column in columns[1:] for part in (scale, column)])
+    numpy.savetxt(path, table)
+    return path
+
+
+# tone
+
+def test_tone_finds_amplitude_beside_larger_tones():
+    time = sampled(600e-9)
+    value = 0.004 * numpy.cos(2 * math.pi * 10e6 * time + 0.7) + 0.05 * numpy.sin(2 * math.pi * 100e6 * time) \
+        + 0.03 * numpy.sin(2 * math.pi * 90e6 * time) + 0.3
+    assert measure.tone(time, value, 10e6, 300e-9, 3) == pytest.approx(0.004, rel=1e-3)
+
+
+def test_tone_is_not_half_or_double():
+    time = sampled(400e-9)
+    value = 2.0 * numpy.sin(2 * math.pi * 10e6 * time)
+    found = measure.tone(time, value, 10e6, 100e-9, 3)
+    assert 1.98 < found < 2.02
+
+
+def test_tone_on_uneven_steps():
+    time = numpy.sort(numpy.concatenate([sampled(400e-9, 0.2e-9), numpy.linspace(0, 400e-9, 777)]))
+    time = numpy.unique(time)
+    value = 1e-3 * numpy.sin(2 * math.pi * 90e6 * time)
+    assert measure.tone(time, value, 90e6, 100e-9, 20) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_tone_window_outside_run_fails():
+    time = sampled(300e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, numpy.sin(time), 10e6, 100e-9, 3)
+
+
+# swing
+
+def test_swing_is_half_peak_to_peak():
+    time = sampled(300e-9)
+    value = 0.5 + 0.08 * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time))
+    assert measure.swing(time, value, 90e6, 100e-9, 10) == pytest.approx(0.08, rel=1e-6)
+
+
+# margin
+
+def loop_gain(freq, dc, poles):
+    value = dc * numpy.ones(len(freq), dtype=complex)
+    for pole in poles:
+        value = value / (1 + 1j * freq / pole)
+    return value
+
+
+def test_margin_of_two_pole_loop():
+    freq = numpy.logspace(3, 10, 2000)
+    # dc gain 100, poles at 1 MHz and 100 MHz: crossover at 78.6 MHz, margin 51.8 deg
+    degrees, crossing = measure.margin(freq, loop_gain(freq, 100, [1e6, 100e6]))
+    exact = 180 - math.degrees(math.atan(crossing / 1e6)) - math.degrees(math.atan(crossing / 100e6))
+    assert degrees == pytest.approx(exact, abs=0.5)
+    assert 45 < degrees < 60
+    assert 70e6 < crossing < 85e6
+
+
+def test_margin_of_one_pole_loop_is_ninety():
+    freq = numpy.logspace(3, 10, 500)
+    degrees, crossing = measure.margin(freq, loop_gain(freq, 100, [1e6]))
+    assert degrees == pytest.approx(90.6, abs=0.5)
+    assert crossing == pytest.approx(100e6, rel=0.02)
+
+
+def test_margin_unstable_loop_is_negative():
+    freq = numpy.logspace(3, 10, 2000)
+    degrees, _ = measure.margin(freq, loop_gain(freq, 1000, [1e6, 20e6, 20e6]))
+    assert degrees < 0
+
+
+def test_margin_takes_the_worst_of_two_crossings():
+    freq = numpy.logspace(5, 10, 3000)
+    # a loop that falls through 1, rises again and falls a second time with less margin
+    first = loop_gain(freq, 10, [1e6])
+    bump = 3 * (1j * freq / 1e8) ** 2 / (1 + 1j * freq / 1e8) ** 2 / (1 + 1j * freq / 1e9) ** 2
+    degrees, crossing = measure.margin(freq, first + bump)
+    reference = []
+    total = first + bump
+    above = numpy.abs(total) > 1
+    for index in numpy.nonzero(above[:-1] != above[1:])[0]:
+        reference.append(180 + math.degrees(numpy.unwrap(numpy.angle(total))[index]))
+    assert len(reference) == 3
+    assert degrees == pytest.approx(min(reference), abs=2)
+
+
+def test_margin_sign_of_feedback_checked():
+    freq = numpy.logspace(3, 10, 500)
+    with pytest.raises(measure.MeasureError):
+        measure.margin(freq, -loop_gain(freq, 100, [1e6]))
+
+
+def test_margin_needs_gain_above_one():
+    freq = numpy.logspace(3, 10, 500)
+    with pytest.raises(measure.MeasureError):
+        measure.margin(freq, loop_gain(freq, 0.5, [1e6]))
+
+
+# settle and start-up
+
+def test_settle_time_of_decay():
+    time = sampled(5e-6, 1e-9)
+    value = 0.3 + 0.3 * numpy.exp(-(time - 1e-6).clip(0) / 0.2e-6) * (time >= 1e-6) - 0.3 * (time < 1e-6)
+    # within 5 mV of 0.3 V after 0.2 us x ln(60) = 0.819 us
+    assert measure.settle(time, value, 1e-6, 0.005) == pytest.approx(0.819e-6, rel=0.01)
+
+
+def test_settle_fails_when_still_moving():
+    time = sampled(2e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle(time, time * 1e6, 0, 0.005)
+
+
+def test_startup_takes_the_later_of_common_mode_and_lo_swing():
+    time = sampled(4e-6, 0.2e-9)
+    rising = (time >= 1e-6)
+    common = 0.3 * (1 - numpy.exp(-(time - 1e-6).clip(0) / 0.1e-6)) * rising
+    swing = 0.09 * (1 - numpy.exp(-(time - 1e-6).clip(0) / 0.4e-6)) * rising
+    drive = 0.45 + swing * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time))
+    later, common_time, drive_time = measure.startup(time, common, drive, 1e-6, 0.005, 90e6, 0.05)
+    assert common_time == pytest.approx(0.1e-6 * math.log(60), rel=0.03)
+    assert drive_time == pytest.approx(0.4e-6 * math.log(20), rel=0.03)
+    assert later == drive_time
+    # swapped: a slow common mode and a quick lo
+    later, common_time, drive_time = measure.startup(time, drive * 0 + 0.3 * (1 - numpy.exp(-(time - 1e-6).clip(0) / 0.5e-6)) * rising,
+                                                     0.45 + 0.09 * rising * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time)), 1e-6, 0.005, 90e6, 0.05)
+    assert later == common_time
+    assert common_time > drive_time
+
+
+def test_startup_dead_lo_fails():
+    time = sampled(4e-6, 0.5e-9)
+    common = 0.3 * (time >= 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(time, common, 0.45 + 0 * time, 1e-6, 0.005, 90e6, 0.05)
+
+
+# test-mode gain
+
+def test_gain_error_magnitude_both_ways():
+    time = sampled(1300e-9, 0.1e-9)
+    external = 1.6e-6
+    fundamental = 1.57e-6
+    second = time >= 600e-9
+    current = second * 2.5e-6 * (numpy.sin(2 * math.pi * 100e6 * time) > 0)
+    for ratio in (0.7, 1.3):
+        output = numpy.where(second, 5000 * ratio * (2 / math.pi) * 2.5e-6, 5000 * external) * numpy.sin(2 * math.pi * 10e6 * time)
+        error, outside, inside, found = measure.gain_error(time, output, current, external, 300e-9, 900e-9, 3)
+        assert found == pytest.approx(2 / math.pi * 2.5e-6, rel=0.01)
+        assert outside == pytest.approx(5000, rel=1e-3)
+        assert error == pytest.approx(30, abs=0.5)
+    assert fundamental < external
+
+
+def test_gain_error_without_injector_fails():
+    time = sampled(1300e-9, 0.1e-9)
+    output = numpy.sin(2 * math.pi * 10e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error(time, output, 0 * time, 1.6e-6, 300e-9, 900e-9, 3)
+
+
+# supply rejection
+
+def test_rejection_takes_the_worst_run_and_frequency_in_either_order():
+    freq = numpy.logspace(1, numpy.log10(20e6), 100)
+    quiet = (freq, 0.001 + 0 * freq, 0.001 + 0 * freq)
+    loud = (freq, 0.001 + 0.019 * (freq > 1e6) * (freq < 3e6), 0.03 + 0 * freq)
+    for runs in ([quiet, loud], [loud, quiet]):
+        worst, where, ripple = measure.rejection(runs)
+        assert worst == pytest.approx(-20 * math.log10(0.02), abs=1e-6)
+        assert 1e6 < where < 3e6
+        assert ripple == pytest.approx(0.03)
+
+
+def test_rejection_ignores_beyond_band():
+    freq = numpy.logspace(1, 8, 100)
+    run = (freq, 0.001 + 0.5 * (freq > 30e6), 0 * freq)
+    worst, _, _ = measure.rejection([run])
+    assert worst == pytest.approx(60, abs=1e-6)
+
+
+def test_rejection_needs_low_frequencies():
+    freq = numpy.logspace(5, 7, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.rejection([(freq, 0.01 + 0 * freq, 0 * freq)])
+
+
+# files and the command line
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+def test_command_prints_named_figure(tmp_path):
+    time = sampled(600e-9)
+    path = write(tmp_path / "wave.txt", time, 3.2e-3 * numpy.sin(2 * math.pi * 10e6 * time))
+    done = run("tone", path, "--freq", 10e6, "--start", 300e-9, "--periods", 3, "--name", "gain_ohm", "--scale", 625000)
+    assert done.returncode == 0
+    assert done.stdout.strip() == "gain_ohm = 2000"
+
+
+def test_command_reads_second_column(tmp_path):
+    time = sampled(300e-9)
+    path = write(tmp_path / "wave.txt", time, 0 * time, 0.1 * numpy.sin(2 * math.pi * 90e6 * time))
+    done = run("tone", path, "--freq", 90e6, "--start", 100e-9, "--periods", 10, "--column", 2)
+    assert float(done.stdout.split("=")[1]) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_command_missing_file_fails(tmp_path):
+    done = run("tone", tmp_path / "none.txt", "--freq", 10e6, "--start", 0, "--periods", 1)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_command_garbled_file_fails():
+    done = run("tone", CASES / "garbled_wrdata.txt", "--freq", 10e6, "--start", 0, "--periods", 1)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_command_truncated_file_fails():
+    done = run("margin", CASES / "truncated_loop.txt")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_command_missing_argument_fails(tmp_path):
+    time = sampled(300e-9)
+    path = write(tmp_path / "wave.txt", time, numpy.sin(time))
+    done = run("tone", path, "--freq", 10e6)
+    assert done.returncode != 0
+
+
+def test_command_margin_file(tmp_path):
+    freq = numpy.logspace(3, 10, 800)
+    value = loop_gain(freq, 100, [1e6])
+    path = tmp_path / "loop.txt"
+    numpy.savetxt(path, numpy.column_stack([freq, value.real, value.imag]))
+    done = run("margin", path)
+    assert done.returncode == 0
+    lines = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(lines["phase_margin_deg"]) == pytest.approx(90.6, abs=0.5)
+    assert float(lines["crossover_mhz"]) == pytest.approx(100, rel=0.02)
