@@ -12,7 +12,7 @@ vprp fbp ampp dc 0 ac 0.5
 vprn fbn ampn dc 0 ac 0.5
 
 * lo held at the trough through 50 ohm
-vlo los 0 dc {vdd/2+0.4*lo_extreme}
+vlo los 0 dc {vdd*5/8+0.4*lo_extreme}
 rlo los lo 50
 
 .control

@@ -6,9 +6,13 @@ vsup vdd 0 {vdd}
 iib ib 0 10u
 
 * lo source
-vlo losource 0 sin(0 {loamp} 90meg)
+* The op points hold lo at vdd/2 + vstep through 50 ohm with rhold closed.
+vlo losource lostep sin(0 {loamp} 90meg)
+vstep lostep lomid 0
+vmid lomid 0 {vdd/2}
 rlo losource locouple 50
 clo locouple lo 10p
+rhold locouple lo 1e12
 
 xdut lo tmid vg ib vdd 0 lo_driver
 
@@ -25,6 +29,21 @@ op
 let vth_mv = @n.xdut.xreplica.nsg13_lv_nmos[vth] * 1000
 echo "vth_mv = $&vth_mv"
 
+* lo held at both extremes
+alter rhold = 1m
+alter vstep dc = -0.4
+op
+let hold_trough_mv = (v(vg) - v(tmid)) * 1000
+set hold_trough_mv = $&hold_trough_mv
+alter vstep dc = 0.4
+op
+let hold_crest_mv = (v(vg) - v(tmid)) * 1000
+set hold_crest_mv = $&hold_crest_mv
+echo "hold_trough_mv = $hold_trough_mv"
+echo "hold_crest_mv = $hold_crest_mv"
+alter vstep dc = 0
+alter rhold = 1e12
+
 tran 20p 700n
 let vgate = v(vg) - v(tmid)
 meas tran trough min vgate from=400n to=622.222n
@@ -40,6 +59,11 @@ echo "trough_mv = $&trough_mv"
 echo "crest_mv = $&crest_mv"
 echo "gate_margin_mv = $&gate_margin_mv"
 echo "idd_ma = $&idd_ma"
+
+* held span against the running peak-to-peak
+let swing_mv = crest_mv - trough_mv
+let hold_error_pct = 100 * abs($hold_crest_mv - $hold_trough_mv - swing_mv) / swing_mv
+echo "hold_error_pct = $&hold_error_pct"
 
 * 10 to 90 percent edges, each taken after the opposite mid crossing
 let low = trough + 0.1 * (crest - trough)

@@ -11,9 +11,9 @@ xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn inp inn v
 vprp fbp ampp dc 0 ac 0.5
 vprn fbn ampn dc 0 ac 0.5 180
 
-* lo held through 50 ohm beyond the on-chip bias, so the limiter switches fully;
+* lo held through 50 ohm 0.4 v beyond its on-chip bias of 5/8 vdd, so the limiter switches fully;
 * the transient runs the lo at 0.4 v peak to find the gate drive's own swing
-vlo los lox dc {vdd/2} sin({vdd/2} 0.4 90e6)
+vlo los lox dc {vdd*5/8} sin({vdd*5/8} 0.4 90e6)
 vlox lox 0 dc {lo_extreme*0.4}
 rlo los lo 50
 

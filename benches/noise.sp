@@ -8,7 +8,7 @@ susfmtia input current noise at 100 mhz at the lo extremes
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
 
 * lo held through 50 ohm as in the loop deck, and run at 0.4 v peak for the gate swing
-vlo los lox dc {vdd/2} sin({vdd/2} 0.4 90e6)
+vlo los lox dc {vdd*5/8} sin({vdd*5/8} 0.4 90e6)
 vlox lox 0 dc {lo_extreme*0.4}
 rlo los lo 50
 

@@ -7,7 +7,7 @@ susfmtia differential supply rejection, dc to 20 mhz
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
 
 * lo held through 50 ohm at each extreme in turn; the injector is present and off
-vlo los lox dc {vdd/2}
+vlo los lox dc {vdd*5/8}
 vlox lox 0 dc -0.4
 rlo los lo 50
 

@@ -14,19 +14,41 @@ xmsu1 nstart vss vdd vdd sg13_lv_pmos w=0.5u l=10u     ; weak pull-up, under 1 u
 xmsu2 nstart ncg vss vss sg13_lv_nmos w=1u l=0.5u      ; holds nstart near 0 once live
 xmsu3 npg nstart ncg vss sg13_lv_nmos w=1u l=0.5u      ; off when live, vgs below 0
 
-* lo bias at vdd/2
-xrdiv1 vdd ref vss rhigh w=0.5u l=30u                  ; 90 kohm, 7 ua
-xrdiv2 ref vss vss rhigh w=0.5u l=30u
+* limiter reference at 5/8 vdd
+* The ref gate and the lo pin take separate dividers of the same ratio, so a lo pin held at dc
+* cannot pull the ref gate. The 5/8 point keeps the tail above 0.25 V while ref conducts.
+xrdivhigh1 vdd refhigh1 vss rhigh w=0.5u l=7.6u         ; eight 22.5 kohm units, 6.5 ua
+xrdivhigh2 refhigh1 refhigh2 vss rhigh w=0.5u l=7.6u
+xrdivhigh3 refhigh2 ref vss rhigh w=0.5u l=7.6u
+xrdivlow1 ref reflow1 vss rhigh w=0.5u l=7.6u
+xrdivlow2 reflow1 reflow2 vss rhigh w=0.5u l=7.6u
+xrdivlow3 reflow2 reflow3 vss rhigh w=0.5u l=7.6u
+xrdivlow4 reflow3 reflow4 vss rhigh w=0.5u l=7.6u
+xrdivlow5 reflow4 vss vss rhigh w=0.5u l=7.6u
 xcref ref vss cap_cmim w=30u l=30u                     ; 1.35 pf, ref ripple under 10 mv
-xrbias lo ref vss rhigh w=0.5u l=30u                   ; 90 kohm, corner with 10 pf far below 90 mhz
+
+* lo bias at 5/8 vdd
+xrlohigh1 vdd lohigh1 vss rhigh w=0.5u l=16.2u         ; 48 kohm units, 90 kohm seen from lo
+xrlohigh2 lohigh1 lohigh2 vss rhigh w=0.5u l=16.2u     ; corner with 10 pf far below 90 mhz
+xrlohigh3 lohigh2 lo vss rhigh w=0.5u l=16.2u
+xrlolow1 lo lolow1 vss rhigh w=0.5u l=16.2u
+xrlolow2 lolow1 lolow2 vss rhigh w=0.5u l=16.2u
+xrlolow3 lolow2 lolow3 vss rhigh w=0.5u l=16.2u
+xrlolow4 lolow3 lolow4 vss rhigh w=0.5u l=16.2u
+xrlolow5 lolow4 vss vss rhigh w=0.5u l=16.2u
 
 * limiter
 xmptd ntd npg vdd vdd sg13_lv_pmos w=8u l=2u           ; copy of the core current
-xmntd ntd ntd vss vss sg13_lv_nmos w=6u l=1u ng=2      ; low overdrive for tail headroom
-xcntd ntd vss cap_cmim w=20u l=20u                     ; keeps the tail gate still
-xmtail tail ntd vss vss sg13_lv_nmos w=36u l=1u ng=12  ; 6x, 77 ua at typical
-xmlo vgdummy lo tail vss sg13_lv_nmos w=40u l=0.5u ng=8 ; wide so tail keeps 0.25 v
-xmref vg ref tail vss sg13_lv_nmos w=40u l=0.5u ng=8
+xmntd ntd ntd ntdmid vss sg13_lv_nmos w=16u l=0.5u ng=2 ; reference for the tail pair below
+xmntdbase ntdmid ntd vss vss sg13_lv_nmos w=4u l=3u
+xcntd ntd vss cap_cmim w=40u l=40u                     ; 2.4 pf, tail swing kicks the gate under 2 mv
+
+* The tail is a self-cascode because its current must not move with the tail node. The tail
+* swings 0.25 V between the two lo states, and any current step shifts top and so the trough.
+xmtail tail ntd tailmid vss sg13_lv_nmos w=96u l=0.5u ng=12 ; 6x, 78 ua at typical, cascode part
+xmtailbase tailmid ntd vss vss sg13_lv_nmos w=24u l=3u ng=6 ; long base, 0.12 to 0.25 v at tailmid
+xmlo vgdummy lo tail vss sg13_lv_nmos w=16u l=0.3u ng=4 ; small, the off gate couples little lo
+xmref vg ref tail vss sg13_lv_nmos w=16u l=0.3u ng=4
 xrla top vg vss rhigh w=1u l=1.4u                      ; 2.2 kohm, i*r about 170 mv
 xrlb top vgdummy vss rhigh w=1u l=1.4u
 

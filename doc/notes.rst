@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each design failure met while building the channel is kept here with its cause and fix.
+Figures come from schematic runs at the typical corner unless a corner is named.
+
+Core amplifier gain per stage
+-----------------------------
+
+The first core, with PMOS pairs of 60/0.13 um at 1 mA a side and rppd loads to 0.3 V, gave
+2.2 per stage and an A0 of 11. A resistively loaded stage has a gain of gm/ID times the voltage
+across its load, and the pairs ran at 16 uA/um, where gm/ID is about 7. Wider pairs (120/0.13 um
+in the first and third stage, 100/0.13 um in the second) raised gm/ID to about 9.4, and NMOS
+sinks that take half of each side's current let the load resistor double for the same output
+level. A0 is now 66 (36.4 dB) at typical, 46 at fast_hot and 79 at slow_cold. The plan's A0 of
+120 to 200 with 2 GHz stage poles is not reachable with PMOS pairs at these output levels, since
+the gain-bandwidth of one loaded stage is only a few GHz.
+
+T-network feedback factor
+-------------------------
+
+With A0 near 25 the channel converted at only 2.1 kOhm at the core outputs. The T-network returns
+only R3 / (R1 + R3) of the output to the input at low frequency (about 0.1 with the triode device
+at 1.5 kOhm), and the 2 pF photodiode shunts the input above 15 MHz, so little of the 100 MHz
+photocurrent flowed through the feedback network, where it is mixed. A MIM capacitor across R1
+(14 x 14 um) lowers the feedback impedance at 100 MHz while R1 still sets k1 at 10 MHz, because
+the mixing product is a current at the IF that flows through R1 at the IF.
+
+Conversion gain at fast_hot
+---------------------------
+
+With R2 at its starting value of 3 kOhm the channel gave 5.5 kOhm at typical but 2.8 kOhm at
+fast_hot. R2 was raised to 6 kOhm, which doubles k1 while the feedback factor at 100 MHz falls by
+less. The conversion bench now reads 9.3 kOhm at typical and 4.9 kOhm at fast_hot. R_F then spans
+about 45 to 110 kOhm over the LO cycle at typical, against 32 to 64 kOhm in the plan.
+
+IF buffer filter
+----------------
+
+rppd and MIM move the same way over corners, so the RC product spreads by about 1.5 times. Two
+real poles held to 1.2 dB of loss at 10 MHz at the slow corner give at most about 14.5 dB of
+rejection at 100 MHz at the fast corner. The first capacitor was returned to the follower output,
+which makes a unity-gain Sallen-Key section with a pole pair near 29 MHz at a Q of about 0.75.
+Note that the section's rejection above 100 MHz then depends on the follower's output impedance,
+and that the core's output resistance is part of the pole pair.
+
+IF buffer bias and level
+------------------------
+
+The follower's current sources left saturation at the slow corners with a 5 um diode, costing
+0.3 dB, so the mirror widths were doubled. A 160 um follower put the output common mode at
+0.748 V at fast_hot, below its 0.75 V floor, so the follower was narrowed to 110 um, which gives
+0.79 to 0.90 V over the corners.
+
+Bias mirrors
+------------
+
+A plain mirror of 2 um devices moved 18 to 32% between 0.3 V and vdd. Every output is now
+cascoded, with the cascode gate from a resistor under a half-width cascode copy, which keeps the
+bottom drains near 0.14 V. The reference loses V(iref) / 1 MOhm into the bench's source
+impedance, 2.6 to 3.7%, so the bottom devices are wide and run in weak inversion to hold iref
+near 0.3 V.
+
+Injector measurement
+--------------------
+
+A half-maximum threshold picked up clock feedthrough spikes of about 7 uA for 0.2 ns on out.
+Fixed windows clear of the clock edges read the peak current correctly. The spikes add about
+0.5% to the fundamental.
+
+LO driver
+---------
+
+The tmid buffer first drove the replica's source directly and had to carry the difference
+between the replica and sink currents, which gave 40 mV of offset. It now drives the sink's gate,
+with Miller compensation. A narrow limiter pair (L = 0.15 um) left only 0.17 V for the tail and
+gave 60 mV of VA with 2.8 ns edges, so the pair became 40/0.5 um with a separate low-overdrive
+tail diode and 1.9 pF on node top. The sink was too small for 130 uA at fast_hot with tmid at
+0.25 V, which gave 10 mV of offset, so its width was doubled.
+
+The constant-gm bias current goes as R^-1.45 rather than R^-2, so beta VA R falls to 0.78 of
+typical at fast_hot instead of holding at 1. VA reads 139.6 mV at fast_hot and 71.3 mV at
+slow_cold (lo_sweep, 0.4 V peak).
+
+The loop and noise benches first read held gate-drive extremes 97 mV apart against a running
+peak-to-peak of 173 mV (drive_error_pct 44%). With lo held at vdd/2 - 0.4 V the tail node sits at
+0.14 V, with lo at vdd/2 + 0.4 V it rises to 0.57 V, and the tail's output conductance moves its
+current from 70 to 89 uA, which shifts node top by 57 mV.
+
+Supply rejection
+----------------
+
+Dark, the differential output moves less than -70 dB per volt of supply up to 20 MHz. With
+2.4 uA of photocurrent it reads -26 dB, because V(vg) - V(tmid) moves 0.13 V/V at the crest and
+R_F carries that to the output as I_DC R1 R2 beta per volt of gate ripple (about 0.95 V/V with
+R2 at 6 kOhm). The crest level is node top, which follows the constant-gm current, and that
+current depends on vdd through the output conductance of its own mirrors.
+
+Simulator checks
+----------------
+
+A .noise run of a lone rhigh (14.9 kOhm) and rppd (2.6 kOhm) gave 15.7 and 6.6 nV/rtHz, their
+thermal noise, so the kit's poly resistors make noise in .noise and the noise row can be trusted
+on that count.
