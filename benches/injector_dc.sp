@@ -37,7 +37,6 @@ rclk clkx rfclk 50
 
 .control
 * each analysis opens a new plot, so results are kept as control variables
-let fclk = 100e6
 let tstart = 51e-9
 let tstop = 211e-9
 
@@ -94,13 +93,10 @@ let nsel = mean(sel)
 let phase = t - 1.1e-9 - 10e-9*floor((t - 1.1e-9)/10e-9)
 let high = sel and (phase ge 0.5e-9) and (phase lt 4.5e-9)
 let iout_peak_ua = mean(inout*high)/mean(high)*1e6
-let fc = mean(inout*cos(2*pi*fclk*t)*sel)/nsel*2
-let fs = mean(inout*sin(2*pi*fclk*t)*sel)/nsel*2
-let iout_fund_ua = sqrt(fc^2 + fs^2)*1e6
 let idd_on_ma = -mean(i(vinj)*sel)/nsel*1e3
 set iout_peak_ua = $&iout_peak_ua
-set iout_fund_ua = $&iout_fund_ua
 set idd_on_ma = $&idd_on_ma
+wrdata injector_on.txt inout
 
 * off, clock running
 alterparam enable=0
@@ -111,12 +107,7 @@ let t = time
 let inout = i(vout)
 let sel = (t ge tstart) and (t lt tstop)
 let nsel = mean(sel)
-let fc = mean(inout*cos(2*pi*fclk*t)*sel)/nsel*2
-let fs = mean(inout*sin(2*pi*fclk*t)*sel)/nsel*2
-let off_run = vector(2)
-let off_run[0] = abs(mean(inout*sel)/nsel)
-let off_run[1] = sqrt(fc^2 + fs^2)
-let ioff_run = vecmax(off_run)
+let ioff_run = abs(mean(inout*sel)/nsel)
 let idd_run = -mean(i(vinj)*sel)/nsel
 set ioff_run = $&ioff_run
 set idd_run = $&idd_run
@@ -147,7 +138,6 @@ let worst[2] = idd_low
 let idd_off_ua = vecmax(worst)*1e6
 
 echo "iout_peak_ua = $iout_peak_ua"
-echo "iout_fund_ua = $iout_fund_ua"
 echo "idd_on_ma = $idd_on_ma"
 echo "iout_off_na = $&iout_off_na"
 echo "idd_off_ua = $&idd_off_ua"

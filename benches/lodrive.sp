@@ -20,20 +20,7 @@ let vth_mv = 1000 * vth
 echo "replica_vth_mv = $&vth_mv"
 
 tran 20p 500n 0 20p
-let gate = v(xdut.xch.vg)
-let tp = v(xdut.xch.xtp.t)
-let tn = v(xdut.xch.xtn.t)
-let mid = v(xdut.xch.tmid)
-* the drain is whichever end of the channel is higher
-let upper = (tp + tn + abs(tp - tn)) / 2
-let drain = (upper + mid + abs(upper - mid)) / 2
-let margin = gate - drain - $vth
-let headroom = v(vdd) - gate
-meas tran least_headroom min headroom from=300n to=500n
-meas tran least_margin min margin from=300n to=500n
-let gate_margin_mv = 1000 * least_headroom
-let triode_margin_mv = 1000 * least_margin
-echo "gate_margin_mv = $&gate_margin_mv"
-echo "triode_margin_mv = $&triode_margin_mv"
+let threshold = 0 * time + $vth
+wrdata lodrive.txt v(xdut.xch.vg) v(xdut.xch.xtp.t) v(xdut.xch.xtn.t) v(xdut.xch.tmid) v(vdd) threshold
 .endc
 .end

@@ -33,15 +33,14 @@ op
 let crest = 1000 * (v(xdut.vg) - v(xdut.tmid))
 set crest = $&crest
 
-* gate swing with the lo running
+* gate swing with the lo running, beside the held extremes
 alter vlox dc = 0
 tran 20p 160n 0 20p
-let drive = 1000 * (v(xdut.vg) - v(xdut.tmid))
-meas tran drive_pp pp drive from=100n to=155.555n
-let error = 100 * abs($crest - $trough - drive_pp) / drive_pp
+let held_trough = 0 * time + $trough / 1000
+let held_crest = 0 * time + $crest / 1000
+wrdata drive.txt v(xdut.vg)-v(xdut.tmid) held_trough held_crest
 echo "drive_trough_mv = $trough"
 echo "drive_crest_mv = $crest"
-echo "drive_error_pct = $&error"
 
 * loop gain at this run's extreme
 alter vlox dc = $held

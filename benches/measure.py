@@ -9,6 +9,8 @@
     measure.py startup FILE --start T --tolerance V --freq F --share R
     measure.py testmode FILE --external A --start T --second T2 --periods N
     measure.py psrr FILE [FILE ...] [--upto F]
+    measure.py lodrive FILE --start T
+    measure.py drive FILE --freq F --start T --periods N
 
 startup reads the output common mode (column 1) and the gate drive (column 2):
 settle_us is the later of the common mode settling within the tolerance and the
@@ -189,6 +191,26 @@ def rejection(runs, upto=20e6):
     return -20 * math.log10(worst), where, ripple
 
 
+def triode(time, gate, drain_p, drain_n, source, supply, threshold, start):
+    """Least supply headroom above the gate and least VGS - VTH - VDS of either triode device, in volts."""
+    inside = time >= start
+    if inside.sum() < 4:
+        raise MeasureError("too few points after the start")
+    higher = numpy.maximum(numpy.maximum(drain_p, drain_n), source)
+    headroom = (supply - gate)[inside].min()
+    margin = (gate - higher - threshold)[inside].min()
+    return headroom, margin
+
+
+def drive_error(time, drive, trough, crest, freq, start, periods):
+    """Percent by which the held extremes' difference misses the running peak-to-peak drive."""
+    running = 2 * swing(time, drive, freq, start, periods)
+    if running <= 0:
+        raise MeasureError("the gate drive does not swing with the LO running")
+    held = numpy.median(crest) - numpy.median(trough)
+    return 100 * abs(held - running) / running, held, running
+
+
 def read_loop(path):
     """freq, real and imaginary parts of T from a wrdata file of an AC run."""
     try:
@@ -204,7 +226,7 @@ def read_loop(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from ngspice wrdata files")
-    parser.add_argument("kind", choices=["tone", "swing", "mean", "margin", "settle", "startup", "testmode", "psrr"])
+    parser.add_argument("kind", choices=["tone", "swing", "mean", "margin", "settle", "startup", "testmode", "psrr", "lodrive", "drive"])
     parser.add_argument("--upto", type=float, default=20e6)
     parser.add_argument("file", nargs="+")
     parser.add_argument("--freq", type=float)
@@ -220,7 +242,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     needed = {"tone": ("freq", "start", "periods"), "swing": ("freq", "start", "periods"), "mean": ("freq", "start", "periods"),
               "settle": ("start", "tolerance"), "margin": (), "startup": ("start", "tolerance", "freq", "share"),
-              "testmode": ("external", "start", "second", "periods"), "psrr": ()}[arguments.kind]
+              "testmode": ("external", "start", "second", "periods"), "psrr": (), "lodrive": ("start",),
+              "drive": ("freq", "start", "periods")}[arguments.kind]
     try:
         if len(arguments.file) > 1 and arguments.kind != "psrr":
             raise MeasureError(f"{arguments.kind} reads one file")
@@ -251,6 +274,20 @@ def main(argv=None):
             print(f"settle_us = {later * 1e6:.4g}")
             print(f"cm_settle_us = {common_time * 1e6:.4g}")
             print(f"lo_settle_us = {drive_time * 1e6:.4g}")
+            return 0
+        if arguments.kind == "lodrive":
+            columns = [read(arguments.file, column) for column in range(1, 7)]
+            headroom, margin_volts = triode(columns[0][0], *[column[1] for column in columns], arguments.start)
+            print(f"gate_margin_mv = {headroom * 1000:.4g}")
+            print(f"triode_margin_mv = {margin_volts * 1000:.4g}")
+            return 0
+        if arguments.kind == "drive":
+            time, drive = read(arguments.file, 1)
+            trough, crest = read(arguments.file, 2)[1], read(arguments.file, 3)[1]
+            error, held, running = drive_error(time, drive, trough, crest, arguments.freq, arguments.start, arguments.periods)
+            print(f"drive_error_pct = {error:.4g}")
+            print(f"drive_held_mv = {held * 1000:.4g}")
+            print(f"drive_running_mv = {running * 1000:.4g}")
             return 0
         if arguments.kind == "testmode":
             time, output = read(arguments.file, 1)

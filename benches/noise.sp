@@ -28,14 +28,15 @@ alter vlox dc = 0.4
 op
 let crest = 1000 * (v(xdut.xch.vg) - v(xdut.xch.tmid))
 set crest = $&crest
+
+* gate swing with the lo running, beside the held extremes
 alter vlox dc = 0
 tran 20p 160n 0 20p
-let drive = 1000 * (v(xdut.xch.vg) - v(xdut.xch.tmid))
-meas tran drive_pp pp drive from=100n to=155.555n
-let error = 100 * abs($crest - $trough - drive_pp) / drive_pp
+let held_trough = 0 * time + $trough / 1000
+let held_crest = 0 * time + $crest / 1000
+wrdata drive.txt v(xdut.xch.vg)-v(xdut.xch.tmid) held_trough held_crest
 echo "drive_trough_mv = $trough"
 echo "drive_crest_mv = $crest"
-echo "drive_error_pct = $&error"
 
 alter vlox dc = $held
 noise v(xdut.outp, xdut.outn) ipd lin 1 100e6 100e6

@@ -266,3 +266,57 @@ def test_command_margin_file(tmp_path):
     lines = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     assert float(lines["phase_margin_deg"]) == pytest.approx(90.6, abs=0.5)
     assert float(lines["crossover_mhz"]) == pytest.approx(100, rel=0.02)
+
+
+# triode margin and gate headroom
+
+def test_triode_margin_uses_the_higher_channel_end_in_any_order():
+    time = sampled(100e-9)
+    gate = 0.75 + 0.08 * numpy.sin(2 * math.pi * 90e6 * time)
+    source = 0.30 + 0 * time
+    low = 0.295 + 0 * time
+    high = 0.312 + 0 * time
+    threshold = 0.30 + 0 * time
+    supply = 1.14 + 0 * time
+    for first, second in ((low, high), (high, low)):
+        headroom, margin = measure.triode(time, gate, first, second, source, supply, threshold, 10e-9)
+        assert headroom == pytest.approx(1.14 - 0.83, abs=1e-4)
+        assert margin == pytest.approx(0.67 - 0.312 - 0.30, abs=1e-4)
+
+
+def test_triode_margin_when_source_is_highest():
+    time = sampled(100e-9)
+    flat = 0 * time
+    headroom, margin = measure.triode(time, 0.7 + flat, 0.28 + flat, 0.29 + flat, 0.30 + flat, 1.2 + flat, 0.3 + flat, 0)
+    assert margin == pytest.approx(0.1, abs=1e-9)
+    assert headroom == pytest.approx(0.5, abs=1e-9)
+
+
+def test_triode_margin_needs_points():
+    time = sampled(100e-9)
+    flat = 0 * time
+    with pytest.raises(measure.MeasureError):
+        measure.triode(time, flat, flat, flat, flat, flat, flat, 1e-6)
+
+
+# held gate drive against the running swing
+
+def test_drive_error_of_matching_and_half_swing():
+    time = sampled(160e-9)
+    running = 0.45 + 0.085 * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time + 0.3))
+    trough, crest = 0.365 + 0 * time, 0.535 + 0 * time
+    error, held, swing = measure.drive_error(time, running, trough, crest, 90e6, 100e-9, 5)
+    assert error == pytest.approx(0, abs=0.5)
+    assert swing == pytest.approx(0.17, rel=1e-3)
+    error, _, _ = measure.drive_error(time, running, trough + 0.0425, crest - 0.0425, 90e6, 100e-9, 5)
+    assert error == pytest.approx(50, abs=0.5)
+    # extremes held the wrong way round still count as a miss
+    error, _, _ = measure.drive_error(time, running, crest, trough, 90e6, 100e-9, 5)
+    assert error == pytest.approx(200, abs=0.5)
+
+
+def test_drive_error_without_swing_fails():
+    time = sampled(160e-9)
+    flat = 0.45 + 0 * time
+    with pytest.raises(measure.MeasureError):
+        measure.drive_error(time, flat, flat, flat, 90e6, 100e-9, 5)

@@ -1,0 +1,47 @@
+lo driver supply rejection of the gate drive, lo held at each extreme
+.include ../cells/lo_driver.spice
+
+vsup vdd 0 dc {vdd} ac 1
+iib ib 0 10u
+
+* lo held through 50 ohm, trough first
+vlo lohold lostep dc {vdd*5/8}
+vlostep lostep 0 dc -0.4
+rlo lohold lo 50
+
+xdut lo tmid vg ib vdd 0 lo_driver
+
+* both feedback shunts and the gate wiring
+* The t nodes follow vdd/4 as the output common mode does in the channel.
+xm1a ta vg tmid 0 sg13_lv_nmos w=6u l=0.5u
+xm1b tb vg tmid 0 sg13_lv_nmos w=6u l=0.5u
+rta thold ta 1.5k
+rtb thold tb 1.5k
+vthold thold 0 dc {vdd/4} ac 0.25
+xcwire vg 0 cparasitic c=20f
+
+.control
+foreach level trough crest
+  ac dec 20 10 20e6
+  let ripple = mag(v(vg) - v(tmid))
+  let worst = vecmax(ripple)
+  let worst_freq_mhz = vecmax((ripple ge worst) * real(frequency)) / 1e6
+  set ripple_{$level} = $&worst
+  set freq_{$level} = $&worst_freq_mhz
+  alter vlostep dc = 0.4
+end
+
+let gate_ripple_trough_vv = $ripple_trough
+let gate_ripple_crest_vv = $ripple_crest
+let gate_ripple_vv = gate_ripple_trough_vv
+let gate_ripple_freq_mhz = $freq_trough
+if gate_ripple_crest_vv > gate_ripple_trough_vv
+  let gate_ripple_vv = gate_ripple_crest_vv
+  let gate_ripple_freq_mhz = $freq_crest
+end
+echo "gate_ripple_trough_vv = $&gate_ripple_trough_vv"
+echo "gate_ripple_crest_vv = $&gate_ripple_crest_vv"
+echo "gate_ripple_vv = $&gate_ripple_vv"
+echo "gate_ripple_freq_mhz = $&gate_ripple_freq_mhz"
+.endc
+.end
