@@ -23,16 +23,24 @@ pending:
 test: measure-test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
-# block runs kept outside CI, results recorded in doc/
+# block runs kept outside CI, results recorded in doc/runs
 lo-sweep:
-	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep --corner typical --at loamp=0.2,0.4,0.6 --out build/lo_sweep | tee build/lo_sweep_amplitude.log
-	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/lo_sweep | tee build/lo_sweep_corners.log
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep -j $(JOBS) --corner typical --at loamp=0.2,0.4,0.6 --out build/lo_sweep_amplitude | tee build/lo_sweep_amplitude.log
+	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/lo_sweep_corners | tee build/lo_sweep_corners.log
+	$(SIGNOFF) sim signoff/susfmtia.toml lo_psrr -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/lo_psrr | tee build/lo_psrr.log
+	$(PYTHON) doc/tabulate.py "LO driver block runs" "make lo-sweep" build/lo_sweep_amplitude.log build/lo_sweep_corners.log build/lo_psrr.log > doc/runs/lo_sweep.rst
 
 ifbuf-sweep:
-	$(SIGNOFF) sim signoff/susfmtia.toml ifbuf_ac -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/ifbuf | tee build/ifbuf_corners.log
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml ifbuf_ac -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/ifbuf | tee build/ifbuf.log
+	$(PYTHON) doc/tabulate.py "IF buffer block runs" "make ifbuf-sweep" build/ifbuf.log > doc/runs/ifbuf_sweep.rst
 
 injector-sweep:
-	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/injector | tee build/injector_corners.log
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical --at code=1,2,3 --out build/injector_codes | tee build/injector_codes.log
+	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/injector_corners | tee build/injector_corners.log
+	$(PYTHON) doc/tabulate.py "Injector and bias block runs" "make injector-sweep" build/injector_codes.log build/injector_corners.log > doc/runs/injector_sweep.rst
 
 clean:
 	rm -rf build

@@ -25,4 +25,10 @@ xp7 vbc pa vdd vdd sg13_lv_pmos w=4u l=2u ; copy of xp6
 xd7 vbc vbc rs vss sg13_lv_nmos w=5u l=1u ; cascode density at 5 ua
 xr7 rs vss vss rppd w=0.5u l=46u ; about 24 kohm
 
+* routes to the blocks
+xw1 ibcore vss cparasitic c=20f
+xw2 ibcmfb vss cparasitic c=20f
+xw3 iblo vss cparasitic c=20f
+xw4 ibbuf vss cparasitic c=20f
+xw5 ibinj vss cparasitic c=20f
 .ends

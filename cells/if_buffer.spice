@@ -28,4 +28,12 @@ xc2n gaten vss cap_cmim w=18.2u l=18.2u
 xmfolp vss gatep outp outp sg13_lv_pmos w=110u l=0.3u ng=22
 xmfoln vss gaten outn outn sg13_lv_pmos w=110u l=0.3u ng=22
 
+* wire loads
+xw1 midp vss cparasitic c=5f
+xw2 midn vss cparasitic c=5f
+xw3 gatep vss cparasitic c=5f
+xw4 gaten vss cparasitic c=5f
+* route to the samplers
+xw5 outp vss cparasitic c=30f
+xw6 outn vss cparasitic c=30f
 .ends

@@ -13,4 +13,5 @@ xm1 t vg s vss sg13_lv_nmos w=6u l=0.5u ng=2
 * wire loads
 xw1 t vss cparasitic c=8f
 xw2 in vss cparasitic c=5f
+xw3 vg vss cparasitic c=10f
 .ends
