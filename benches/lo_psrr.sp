@@ -21,13 +21,29 @@ vthold thold 0 dc {vdd/4} ac 0.25
 xcwire vg 0 cparasitic c=20f
 
 .control
+* body effect of the shunts, from a 10 mv step of tmid
+* The replica follows the shunt threshold, so vg - tmid is expected to move by eta times tmid.
+op
+let thold_step = v(thold) + 0.01
+set thold_dc = $&v(thold)
+set thold_step = $&thold_step
+set vth_base = $&@n.xm1a.nsg13_lv_nmos[vth]
+set tmid_base = $&v(tmid)
+alter vthold dc = $thold_step
+op
+let eta = (@n.xm1a.nsg13_lv_nmos[vth] - $vth_base) / (v(tmid) - $tmid_base)
+set eta = $&eta
+alter vthold dc = $thold_dc
+
 foreach level trough crest
   ac dec 20 10 20e6
   let ripple = mag(v(vg) - v(tmid))
   let worst = vecmax(ripple)
   let worst_freq_mhz = vecmax((ripple ge worst) * real(frequency)) / 1e6
+  let overdrive = vecmax(mag(v(vg) - (1 + $eta) * v(tmid)))
   set ripple_{$level} = $&worst
   set freq_{$level} = $&worst_freq_mhz
+  set overdrive_{$level} = $&overdrive
   alter vlostep dc = 0.4
 end
 
@@ -43,5 +59,13 @@ echo "gate_ripple_trough_vv = $&gate_ripple_trough_vv"
 echo "gate_ripple_crest_vv = $&gate_ripple_crest_vv"
 echo "gate_ripple_vv = $&gate_ripple_vv"
 echo "gate_ripple_freq_mhz = $&gate_ripple_freq_mhz"
+
+* ripple of the shunt overdrive, vg - tmid less the threshold shift
+let overdrive_ripple_vv = $overdrive_trough
+if $overdrive_crest > $overdrive_trough
+  let overdrive_ripple_vv = $overdrive_crest
+end
+echo "eta = $eta"
+echo "overdrive_ripple_vv = $&overdrive_ripple_vv"
 .endc
 .end

@@ -1,16 +1,30 @@
 .subckt lo_driver lo tmid vg ib vdd vss
 
 * constant-gm core
-xmn1 ncg ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; sets beta, about 13 ua at typical
-xmn2 npg ncg nrs vss sg13_lv_nmos w=6.8u l=1u ng=4     ; k = 4
+* Both mirrors are low-voltage cascodes. Without them the core current moves about 40 %/V with vdd
+* through the output conductance of mp1 and mn2.
+xmn1 ncgx ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; sets beta, about 13 ua at typical
+xmnc1 ncg vbn ncgx vss sg13_lv_nmos w=8u l=1u           ; cascode, weak inversion
+xmn2 npgx ncg nrs vss sg13_lv_nmos w=6.8u l=1u ng=4     ; k = 4
+xmnc2 npg vbn npgx vss sg13_lv_nmos w=32u l=1u ng=4    ; same density as xmnc1
 xrs1 nrs nrs1 vss rhigh w=1u l=1.8u                    ; three units, 8.5 kohm
 xrs2 nrs1 nrs2 vss rhigh w=1u l=1.8u
 xrs3 nrs2 vss vss rhigh w=1u l=1.8u
-xmp1 ncg npg vdd vdd sg13_lv_pmos w=8u l=2u            ; long for mirror accuracy
-xmp2 npg npg vdd vdd sg13_lv_pmos w=8u l=2u
+xmp1 ncgp npg vdd vdd sg13_lv_pmos w=8u l=2u            ; long for mirror accuracy
+xmpc1 ncg vbp ncgp vdd sg13_lv_pmos w=32u l=1u ng=2    ; wide, low vsg keeps mp1 in saturation
+xmp2 npgp npg vdd vdd sg13_lv_pmos w=8u l=2u
+xmpc2 npg vbp npgp vdd sg13_lv_pmos w=32u l=1u ng=2
+
+* cascode bias
+xmbn vbn npg vdd vdd sg13_lv_pmos w=8u l=2u            ; core copy
+xrbn vbn vbnd vss rhigh w=0.5u l=2.6u                  ; 8 kohm, about 0.2 v across mn2
+xmbnd vbnd vbnd vss vss sg13_lv_nmos w=1.7u l=1u       ; as xmn1
+xmbp vbp ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; core copy
+xrbp vbpd vbp vss rhigh w=0.5u l=1.5u                  ; 5 kohm, kept small for the top cascode
+xmbpd vbpd vbpd vdd vdd sg13_lv_pmos w=8u l=2u         ; as xmp2
 
 * start-up
-xmsu1 nstart vss vdd vdd sg13_lv_pmos w=0.5u l=10u     ; weak pull-up, under 1 ua
+xmsu1 nstart vss vdd vdd sg13_lv_pmos w=0.5u l=10u     ; weak pull-up, about 2 ua
 xmsu2 nstart ncg vss vss sg13_lv_nmos w=1u l=0.5u      ; holds nstart near 0 once live
 xmsu3 npg nstart ncg vss sg13_lv_nmos w=1u l=0.5u      ; off when live, vgs below 0
 
@@ -38,7 +52,8 @@ xrlolow4 lolow3 lolow4 vss rhigh w=0.5u l=16.2u
 xrlolow5 lolow4 vss vss rhigh w=0.5u l=16.2u
 
 * limiter
-xmptd ntd npg vdd vdd sg13_lv_pmos w=8u l=2u           ; copy of the core current
+xmptd ntdp npg vdd vdd sg13_lv_pmos w=8u l=2u           ; copy of the core current
+xmptdc ntd vbp ntdp vdd sg13_lv_pmos w=16u l=0.5u      ; cascode, ntd sits far below vdd
 xmntd ntd ntd ntdmid vss sg13_lv_nmos w=16u l=0.5u ng=2 ; reference for the tail pair below
 xmntdbase ntdmid ntd vss vss sg13_lv_nmos w=4u l=3u
 xcntd ntd vss cap_cmim w=40u l=40u                     ; 2.4 pf, tail swing kicks the gate under 2 mv
@@ -59,7 +74,8 @@ xcdummy vgdummy vss cparasitic c=20f                   ; as the vg wiring
 
 * level shift and replica
 * The top source is trimmed a little below 2x tail so the trough sits at vth + 70 mV.
-xmtop top npg vdd vdd sg13_lv_pmos w=94u l=2u ng=12    ; about 2x tail
+xmtop topp npg vdd vdd sg13_lv_pmos w=94u l=2u ng=12   ; about 2x tail
+xmtopc top vbp topp vdd sg13_lv_pmos w=192u l=0.5u ng=24 ; wide for the 0.3 v left at slow
 xctop top vss cap_cmim w=36u l=36u                     ; 1.9 pf, absorbs limiter switching current
 xrt top rgate vss rhigh w=1u l=1.4u                    ; equal to the loads
 xreplica rgate rgate rsource vss sg13_lv_nmos w=24u l=0.5u ng=4 ; four shunt fingers, vov about 70 mv
@@ -75,4 +91,9 @@ xmmirb sinkgate otamirror vss vss sg13_lv_nmos w=1u l=1u
 xmsink rsource sinkgate vss vss sg13_lv_nmos w=20u l=1u ng=10 ; 160 ua at fast_hot with 0.25 v
 xcmiller sinkgate rsource cap_cmim w=14u l=14u         ; 0.3 pf, sets the loop bandwidth
 xcout rsource vss cap_cmim w=20u l=20u                 ; 0.6 pf against lo kicks
+
+* supply decoupling
+* The pmos gates are held to vdd, not vss, so their vsg stays still when vdd ripples.
+xcnpg npg vdd cap_cmim w=20u l=20u                     ; 0.6 pf
+xcvbp vbp vdd cap_cmim w=10u l=10u                     ; 0.15 pf
 .ends
