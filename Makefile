@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep clean
+.PHONY: all sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated clean
 
 all: test
 
@@ -41,6 +41,13 @@ injector-sweep:
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical --at code=1,2,3 --out build/injector_codes | tee build/injector_codes.log
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/injector_corners | tee build/injector_corners.log
 	$(PYTHON) doc/tabulate.py "Injector and bias block runs" "make injector-sweep" build/injector_codes.log build/injector_corners.log > doc/runs/injector_sweep.rst
+
+# the rated 2.4 ua input and the injector's third step, where the output swing is largest
+rated:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j $(JOBS) --corner typical,slow_cold --at ipd_rf=2.4e-6 --out build/rated_conversion | tee build/rated_conversion.log
+	$(SIGNOFF) sim signoff/susfmtia.toml testmode -j $(JOBS) --corner typical,slow_cold --at code0=1 --out build/rated_testmode | tee build/rated_testmode.log
+	$(PYTHON) doc/tabulate.py "Rated input runs" "make rated" build/rated_conversion.log build/rated_testmode.log > doc/runs/rated.rst
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures taken from ngspice waveforms written by wrdata.
 
-    measure.py tone   FILE --freq F --start T --periods N [--column K] [--name X] [--scale S]
+    measure.py tone   FILE --freq F --start T --periods N [--column K] [--name X] [--scale S] [--divide A]
     measure.py swing  FILE --freq F --start T --periods N [--column K] [--name X] [--scale S]
     measure.py margin FILE [--name X]
     measure.py settle FILE --start T --tolerance V [--column K] [--name X] [--scale S]
@@ -235,6 +235,7 @@ def main(argv=None):
     parser.add_argument("--column", type=int, default=1)
     parser.add_argument("--tolerance", type=float)
     parser.add_argument("--scale", type=float, default=1.0)
+    parser.add_argument("--divide", type=float, default=1.0)
     parser.add_argument("--name")
     parser.add_argument("--share", type=float)
     parser.add_argument("--external", type=float)
@@ -303,7 +304,9 @@ def main(argv=None):
             figure = settle(time, value, arguments.start, arguments.tolerance)
         else:
             figure = {"tone": tone, "swing": swing, "mean": mean}[arguments.kind](time, value, arguments.freq, arguments.start, arguments.periods)
-        print(f"{arguments.name or arguments.kind} = {figure * arguments.scale:.6g}")
+        if arguments.divide <= 0:
+            raise MeasureError("--divide takes a positive amplitude")
+        print(f"{arguments.name or arguments.kind} = {figure * arguments.scale / arguments.divide:.6g}")
         return 0
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

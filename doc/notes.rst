@@ -83,18 +83,50 @@ typical at fast_hot instead of holding at 1. VA reads 139.6 mV at fast_hot and 7
 slow_cold (lo_sweep, 0.4 V peak).
 
 The loop and noise benches first read held gate-drive extremes 97 mV apart against a running
-peak-to-peak of 173 mV (drive_error_pct 44%). With lo held at vdd/2 - 0.4 V the tail node sits at
-0.14 V, with lo at vdd/2 + 0.4 V it rises to 0.57 V, and the tail's output conductance moves its
-current from 70 to 89 uA, which shifts node top by 57 mV.
+peak-to-peak of 173 mV (drive_error_pct 44%). The 90 kOhm lo bias hung off the limiter's ref
+node, so holding lo at 0.2 V dragged ref down by 130 mV and put the tail device in triode, and
+the tail's output conductance then moved its current from 70 to 89 uA between the two held
+states, which shifted node top by 57 mV. lo and ref now have separate dividers of the same ratio,
+both at 5/8 vdd, the tail is a self-cascode, its gate has 2.4 pF, and the pair is 16/0.3 um,
+whose smaller gate capacitance also cut the LO feedthrough on top. drive_error_pct is now 3 to
+4% in the loop bench at every corner.
 
 Supply rejection
 ----------------
 
-Dark, the differential output moves less than -70 dB per volt of supply up to 20 MHz. With
-2.4 uA of photocurrent it reads -26 dB, because V(vg) - V(tmid) moves 0.13 V/V at the crest and
-R_F carries that to the output as I_DC R1 R2 beta per volt of gate ripple (about 0.95 V/V with
-R2 at 6 kOhm). The crest level is node top, which follows the constant-gm current, and that
-current depends on vdd through the output conductance of its own mirrors.
+Dark, the differential output moves less than -60 dB per volt of supply up to 20 MHz. With
+2.4 uA of photocurrent, every volt of ripple on the triode device's overdrive reaches the output
+as I_DC R1 R2 beta, about 0.95 V with R2 at 6 kOhm, so the gate drive must hold its overdrive
+within about 0.02 V per volt of supply up to 20 MHz. It does not yet, and the supply rejection
+rows stay open. The attempts so far, each with the psrr bench's worst figure over the lit and
+dark cases and both held extremes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Rejection at typical
+     - Worst corner
+   * - first cut
+     - limiter on an uncascoded constant-gm bias
+     - 25.8 dB
+     - not run
+   * - 1
+     - separate lo and ref dividers, self-cascode tail
+     - 18.7 dB
+     - 12.1 dB at slow_cold
+   * - 2
+     - low-voltage cascodes on the constant-gm mirrors and the top source, PMOS gates decoupled
+       to vdd
+     - 17.1 dB
+     - 10.0 dB at slow
+
+The second attempt cut the gate ripple at DC at typical from 0.15 to 0.05 V/V, but not at 5 to
+20 MHz, nor at slow and fast_hot, where the top source has only about 0.3 V at 1.14 V. Holding the
+channel's vcm at a fixed level for one run changed nothing, so the ripple is made inside the LO
+driver rather than by tmid following the output common mode. Part of the ripple on
+V(vg) - V(tmid) is M1's body effect, which the replica copies on purpose.
 
 Simulator checks
 ----------------

@@ -320,3 +320,12 @@ def test_drive_error_without_swing_fails():
     flat = 0.45 + 0 * time
     with pytest.raises(measure.MeasureError):
         measure.drive_error(time, flat, flat, flat, 90e6, 100e-9, 5)
+
+
+def test_command_divides_by_input_amplitude(tmp_path):
+    time = sampled(600e-9)
+    path = write(tmp_path / "wave.txt", time, 0.012 * numpy.sin(2 * math.pi * 10e6 * time))
+    done = run("tone", path, "--freq", 10e6, "--start", 300e-9, "--periods", 3, "--name", "gain_ohm", "--divide", 2.4e-6)
+    assert done.stdout.strip() == "gain_ohm = 5000"
+    done = run("tone", path, "--freq", 10e6, "--start", 300e-9, "--periods", 3, "--divide", 0)
+    assert done.returncode != 0
