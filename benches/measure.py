@@ -211,6 +211,28 @@ def drive_error(time, drive, trough, crest, freq, start, periods):
     return 100 * abs(held - running) / running, held, running
 
 
+def vectors(path, count):
+    """The scale and the first count vectors of a wrdata file."""
+    time = read(path, 1)[0]
+    return [time] + [read(path, column)[1] for column in range(1, count + 1)]
+
+
+def figures(arguments, time, values):
+    """The named figures of the kinds that read several vectors of one file."""
+    if arguments.kind == "startup":
+        later, common_time, drive_time = startup(time, *values, arguments.start, arguments.tolerance, arguments.freq, arguments.share)
+        return [("settle_us", later * 1e6), ("cm_settle_us", common_time * 1e6), ("lo_settle_us", drive_time * 1e6)]
+    if arguments.kind == "lodrive":
+        headroom, least = triode(time, *values, arguments.start)
+        return [("gate_margin_mv", headroom * 1000), ("triode_margin_mv", least * 1000)]
+    if arguments.kind == "drive":
+        error, held, running = drive_error(time, *values, arguments.freq, arguments.start, arguments.periods)
+        return [("drive_error_pct", error), ("drive_held_mv", held * 1000), ("drive_running_mv", running * 1000)]
+    error, outside, inside, fundamental = gain_error(time, *values, arguments.external, arguments.start, arguments.second, arguments.periods)
+    return [("gain_error_pct", error), ("external_gain_ohm", outside), ("test_gain_ohm", inside),
+            ("injector_fundamental_ua", fundamental * 1e6)]
+
+
 def read_loop(path):
     """freq, real and imaginary parts of T from a wrdata file of an AC run."""
     try:
@@ -268,36 +290,10 @@ def main(argv=None):
             print(f"{name} = {degrees:.4g}")
             print(f"crossover_mhz = {crossing / 1e6:.4g}")
             return 0
-        if arguments.kind == "startup":
-            time, common = read(arguments.file, 1)
-            drive = read(arguments.file, 2)[1]
-            later, common_time, drive_time = startup(time, common, drive, arguments.start, arguments.tolerance, arguments.freq, arguments.share)
-            print(f"settle_us = {later * 1e6:.4g}")
-            print(f"cm_settle_us = {common_time * 1e6:.4g}")
-            print(f"lo_settle_us = {drive_time * 1e6:.4g}")
-            return 0
-        if arguments.kind == "lodrive":
-            columns = [read(arguments.file, column) for column in range(1, 7)]
-            headroom, margin_volts = triode(columns[0][0], *[column[1] for column in columns], arguments.start)
-            print(f"gate_margin_mv = {headroom * 1000:.4g}")
-            print(f"triode_margin_mv = {margin_volts * 1000:.4g}")
-            return 0
-        if arguments.kind == "drive":
-            time, drive = read(arguments.file, 1)
-            trough, crest = read(arguments.file, 2)[1], read(arguments.file, 3)[1]
-            error, held, running = drive_error(time, drive, trough, crest, arguments.freq, arguments.start, arguments.periods)
-            print(f"drive_error_pct = {error:.4g}")
-            print(f"drive_held_mv = {held * 1000:.4g}")
-            print(f"drive_running_mv = {running * 1000:.4g}")
-            return 0
-        if arguments.kind == "testmode":
-            time, output = read(arguments.file, 1)
-            current = read(arguments.file, 2)[1]
-            error, outside, inside, fundamental = gain_error(time, output, current, arguments.external, arguments.start, arguments.second, arguments.periods)
-            print(f"gain_error_pct = {error:.4g}")
-            print(f"external_gain_ohm = {outside:.5g}")
-            print(f"test_gain_ohm = {inside:.5g}")
-            print(f"injector_fundamental_ua = {fundamental * 1e6:.4g}")
+        if arguments.kind in ("startup", "lodrive", "drive", "testmode"):
+            time, *values = vectors(arguments.file, {"startup": 2, "lodrive": 6, "drive": 3, "testmode": 2}[arguments.kind])
+            for name, figure in figures(arguments, time, values):
+                print(f"{name} = {figure:.5g}")
             return 0
         time, value = read(arguments.file, arguments.column)
         if arguments.kind == "settle":

@@ -329,3 +329,35 @@ def test_command_divides_by_input_amplitude(tmp_path):
     assert done.stdout.strip() == "gain_ohm = 5000"
     done = run("tone", path, "--freq", 10e6, "--start", 300e-9, "--periods", 3, "--divide", 0)
     assert done.returncode != 0
+
+
+def figures_of(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+def test_command_lodrive_columns(tmp_path):
+    time = sampled(500e-9)
+    flat = 0 * time
+    gate = 0.75 + 0.08 * numpy.sin(2 * math.pi * 90e6 * time)
+    path = write(tmp_path / "lodrive.txt", time, gate, 0.31 + flat, 0.305 + flat, 0.30 + flat, 1.2 + flat, 0.30 + flat)
+    found = figures_of(run("lodrive", path, "--start", 300e-9))
+    assert found["gate_margin_mv"] == pytest.approx(370, abs=0.5)
+    assert found["triode_margin_mv"] == pytest.approx(60, abs=0.5)
+
+
+def test_command_drive_columns(tmp_path):
+    time = sampled(160e-9)
+    flat = 0 * time
+    running = 0.45 + 0.08 * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time + 0.3))
+    path = write(tmp_path / "drive.txt", time, running, 0.37 + flat, 0.49 + flat)
+    found = figures_of(run("drive", path, "--freq", 90e6, "--start", 100e-9, "--periods", 5))
+    assert found["drive_error_pct"] == pytest.approx(25, abs=0.5)
+
+
+def test_command_startup_missing_column_fails(tmp_path):
+    time = sampled(2e-6, 1e-9)
+    path = write(tmp_path / "startup.txt", time, 0.3 + 0 * time)
+    done = run("startup", path, "--start", 1e-6, "--tolerance", 0.005, "--freq", 90e6, "--share", 0.05)
+    assert done.returncode != 0
+    assert done.stdout == ""
