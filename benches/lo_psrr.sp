@@ -12,12 +12,17 @@ rlo lohold lo 50
 xdut lo tmid vg ib vdd 0 lo_driver
 
 * both feedback shunts and the gate wiring
-* The t nodes follow vdd/4 as the output common mode does in the channel.
-xm1a ta vg tmid 0 sg13_lv_nmos w=6u l=0.5u
-xm1b tb vg tmid 0 sg13_lv_nmos w=6u l=0.5u
+* The t nodes move as the channel's tmid does per volt of supply: 0.31 at dc, falling through
+* 230 khz to the 0.05 left above 2 mhz.
+xm1a ta vg tmid 0 sg13_lv_nmos w=6u l=0.5u ng=2
+xm1b tb vg tmid 0 sg13_lv_nmos w=6u l=0.5u ng=2
 rta thold ta 1.5k
 rtb thold tb 1.5k
-vthold thold 0 dc {vdd/4} ac 0.25
+vthold thold tslow dc {vdd/4} ac 0.05
+vtslow tslowin 0 dc 0 ac 0.26
+rtslow tslowin tslowlp 1k
+ctslow tslowlp 0 692p
+etslow tslow 0 tslowlp 0 1
 xcwire vg 0 cparasitic c=20f
 
 .control

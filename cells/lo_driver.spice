@@ -76,7 +76,7 @@ xcdummy vgdummy vss cparasitic c=20f                   ; as the vg wiring
 * The top source is trimmed a little below 2x tail so the trough sits at vth + 70 mV.
 xmtop topp npg vdd vdd sg13_lv_pmos w=94u l=2u ng=12   ; about 2x tail
 xmtopc top vbp topp vdd sg13_lv_pmos w=192u l=0.5u ng=24 ; wide for the 0.3 v left at slow
-xctop top vss cap_cmim w=36u l=36u                     ; 1.9 pf, absorbs limiter switching current
+xctop top vss cap_cmim w=60u l=60u                     ; 5.3 pf, absorbs switching current and top-source ripple above 3 mhz
 xrt top rgate vss rhigh w=1u l=1.4u                    ; equal to the loads
 xreplica rgate rgate rsource vss sg13_lv_nmos w=24u l=0.5u ng=4 ; four shunt fingers, vov about 70 mv
 
@@ -93,7 +93,9 @@ xcmiller sinkgate rsource cap_cmim w=14u l=14u         ; 0.3 pf, sets the loop b
 xcout rsource vss cap_cmim w=20u l=20u                 ; 0.6 pf against lo kicks
 
 * supply decoupling
-* The pmos gates are held to vdd, not vss, so their vsg stays still when vdd ripples.
+* The pmos gates are held to vdd so their vsg stays still when vdd ripples. The top source has
+* only 0.3 V and runs near triode, so a few percent of vbp error above 1 MHz moves top by 10 mV/V.
+* npg keeps 0.6 pF because more holds the core off at slow_cold start-up.
 xcnpg npg vdd cap_cmim w=20u l=20u                     ; 0.6 pf
-xcvbp vbp vdd cap_cmim w=10u l=10u                     ; 0.15 pf
+xcvbp vbp vdd cap_cmim w=40u l=40u                     ; 2.4 pf
 .ends
