@@ -121,12 +121,25 @@ dark cases and both held extremes:
        to vdd
      - 17.1 dB
      - 10.0 dB at slow
+   * - 3
+     - 5.3 pF on node top and 2.4 pF on the cascode gate, after the path was traced
+     - 22.2 dB
+     - gate drive 0.30 V/V at slow and 0.53 V/V at fast_hot in the block bench
 
 The second attempt cut the gate ripple at DC at typical from 0.15 to 0.05 V/V, but not at 5 to
 20 MHz, nor at slow and fast_hot, where the top source has only about 0.3 V at 1.14 V. Holding the
 channel's vcm at a fixed level for one run changed nothing, so the ripple is made inside the LO
 driver rather than by tmid following the output common mode. Part of the ripple on
-V(vg) - V(tmid) is M1's body effect, which the replica copies on purpose.
+V(vg) - V(tmid) is M1's body effect, which the replica copies on purpose, so the lo_psrr block
+bench also prints the overdrive ripple with that part taken out.
+
+Zero-volt sensors on every branch at node top then traced the ripple to the replica current. The
+top PMOS source and its cascode have only 0.28 to 0.33 V below vdd, so their current follows
+vdd - top by 10 to 17 uA/V even with ideal gate drive (66 uA/V at 10 MHz), and that current runs
+through R_T and the replica. At fast_hot the limiter tail is also near triode. A 3.7 pF capacitor
+from the mirror gate to vdd cut the ripple further but stopped the constant-gm start-up at
+slow_cold, so it was taken out again. The remaining path needs the replica current taken out of
+the top source, which is a change of structure.
 
 Simulator checks
 ----------------
