@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated clean
+.PHONY: all sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings clean
 
 all: test
 
@@ -48,6 +48,14 @@ rated:
 	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j $(JOBS) --corner typical,slow_cold --at ipd_rf=2.4e-6 --out build/rated_conversion | tee build/rated_conversion.log
 	$(SIGNOFF) sim signoff/susfmtia.toml testmode -j $(JOBS) --corner typical,slow_cold --at code0=1 --out build/rated_testmode | tee build/rated_testmode.log
 	$(PYTHON) doc/tabulate.py "Rated input runs" "make rated" build/rated_conversion.log build/rated_testmode.log > doc/runs/rated.rst
+
+# each block's shortest bench at the corners that cross the specification's ranges
+CROSSINGS := --corner ss_hot_bcs,ff_cold_wcs -j $(JOBS)
+crossings:
+	mkdir -p build
+	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep $(CROSSINGS) --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim benches/crossings.toml loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
+	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > doc/runs/crossings.rst
 
 clean:
 	rm -rf build
