@@ -21,7 +21,7 @@ def rows(text):
         if "=" not in match[3] or "ngspice:" in match[3] or "failed" in match[3]:
             raise SystemExit(f"error: a run gave no figures: {line}")
         figures = dict(part.split("=", 1) for part in match[3].split(", "))
-        found.append((match[2], figures))
+        found.append((f"{match[1]} {match[2]}", figures))
     if not found:
         raise SystemExit("error: no result lines")
     return found
@@ -42,7 +42,7 @@ def main(argv):
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    print("   * - point")
+    print("   * - bench and point")
     for name in names:
         print(f"     - {name}")
     for point, figures in table:
