@@ -4,6 +4,62 @@ Design notes
 Each design failure met while building the channel is kept here with its cause and fix.
 Figures come from schematic runs at the typical corner unless a corner is named.
 
+Budgets reached
+---------------
+
+The plan's block budgets against the first cut, from schematic runs at typical unless a corner
+is named. The channel figures come from the CI configuration's benches, the block figures from
+the block runs in doc/runs and from the core's own scratch deck where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - Reached
+   * - core_amp A0
+     - 120 to 200
+     - 66 (46 at fast_hot, 79 at slow_cold), from a scratch deck of the core with the
+       T-networks; missed, see below
+   * - core loop phase margin at the trough, fast and fast_hot
+     - 55 deg or more
+     - 84.7 and 94.2 deg (loop bench)
+   * - cmfb common-mode error
+     - 15 mV or less
+     - 5.6 mV (cmloop bench, output 305.6 mV against vcm 300.0 mV)
+   * - CM loop phase margin
+     - 55 deg or more
+     - 83 to 92 deg over the corners (cmloop bench)
+   * - lo_driver current, VA
+     - 0.8 mA, VA 0.10 V
+     - 0.25 mA, VA 0.100 V (lo_sweep)
+   * - VA from 0.2 to 0.6 V of LO
+     - within 10%
+     - -9.4% to +1.7% (lo_sweep)
+   * - if_buffer loss at 10 MHz, rejection at 100 MHz at fast, output common mode
+     - 1.2 dB, 15 dB, 0.75 to 0.95 V
+     - 0.52 dB worst, 25.4 dB, 0.79 to 0.90 V (ifbuf_ac)
+   * - injector off current into out, capacitance match
+     - 1 nA, 1 fF
+     - 4.3 pA, 0.5 fF (injector_dc)
+   * - bias current
+     - 0.2 mA
+     - 71 uA (injector_dc)
+   * - conversion gain at the IF output
+     - 7.5 kOhm typical, 5 kOhm fast_hot
+     - 8.9 kOhm typical, 4.6 kOhm fast_hot (conversion bench); fast_hot misses the plan's
+       budget but meets the specification's 4 kOhm
+   * - k1 over corners
+     - 0.68 to 1.33 of typical
+     - 0.52 (fast_hot) to 1.39 (slow_cold), taken as the conversion gain's ratio, because the
+       constant-gm current does not go as 1/(beta R^2) and the core's loop gain falls hot
+   * - supply current
+     - 8.4 mA
+     - 6.4 mA (supply bench)
+   * - input noise at 100 MHz
+     - 9 pA/rtHz in all
+     - 4.7 pA/rtHz (noise bench, .noise estimate)
+
 Core amplifier gain per stage
 -----------------------------
 
