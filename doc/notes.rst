@@ -181,6 +181,11 @@ dark cases and both held extremes:
      - 5.3 pF on node top and 2.4 pF on the cascode gate, after the path was traced
      - 22.2 dB
      - gate drive 0.30 V/V at slow and 0.53 V/V at fast_hot in the block bench
+   * - 4
+     - top under feedback from the tmid amplifier, replica as a follower on clean NMOS currents
+       (a scratch cell, not adopted)
+     - overdrive 0.018 V/V in the block bench
+     - overdrive 0.067 V/V at slow and 0.26 V/V at fast_hot
 
 The second attempt cut the gate ripple at DC at typical from 0.15 to 0.05 V/V, but not at 5 to
 20 MHz, nor at slow and fast_hot, where the top source has only about 0.3 V at 1.14 V. Holding the
@@ -196,6 +201,18 @@ through R_T and the replica. At fast_hot the limiter tail is also near triode. A
 from the mirror gate to vdd cut the ripple further but stopped the constant-gm start-up at
 slow_cold, so it was taken out again. The remaining path needs the replica current taken out of
 the top source, which is a change of structure.
+
+The fourth attempt made that change in a scratch copy of the cell: the replica became a source
+follower on a clean sink, R_T carried a copy of the tail current, and the tmid amplifier drove the
+PMOS that feeds top, with about 18 pF on top for the dominant pole (75 to 86 deg of margin at
+four corners). It held the overdrive ripple to 0.018 V/V at typical and 0.016 V/V at fast and
+slow_cold, but at slow and fast_hot only about 0.26 V is left between vdd and top, the top
+source's cascode sits in triode and the loop gain falls to 11 to 23 dB, so it was not adopted.
+Two failures on the way: the replica's drain on vdd rose 0.67 V/V and its drain-induced threshold
+shift took 12.5 mV/V off the trough, so its drain went on top; and the amplifier's tail, biased
+from the PMOS mirror gate, carried that gate's ripple above 1 MHz straight into top until its gate
+was filtered to vdd. The next step is a single wide top PMOS with a gain stage ahead of it, and
+more headroom for top at 1.14 V.
 
 Simulator checks
 ----------------
