@@ -1,7 +1,7 @@
 .subckt tnet in out vg s vss
 
 * t-network resistors, wide for matching
-xr2 in t vss rhigh w=2u l=8.4u                ; 6 kohm, k1 goes with r2 while the 100 mhz feedback falls less
+xr2 in t vss rhigh w=2u l=9.8u                ; 7 kohm, k1 goes with r2 while the 100 mhz feedback falls less
 xr1 t out vss rhigh w=2u l=21.4u              ; 15 kohm
 
 * r1 bypass

@@ -87,8 +87,12 @@ Conversion gain at fast_hot
 
 With R2 at its starting value of 3 kOhm the channel gave 5.5 kOhm at typical but 2.8 kOhm at
 fast_hot. R2 was raised to 6 kOhm, which doubles k1 while the feedback factor at 100 MHz falls by
-less. The conversion bench now reads 9.3 kOhm at typical and 4.9 kOhm at fast_hot. R_F then spans
-about 45 to 110 kOhm over the LO cycle at typical, against 32 to 64 kOhm in the plan.
+less, and the conversion bench read 9.3 kOhm at typical and 4.6 kOhm at fast_hot. The crossing
+run at ss, 70 C, bcs, 1.14 V then read 3.85 kOhm, below the specification's 4 kOhm, so R2 went to
+7 kOhm: 10.0 kOhm at typical, 5.39 kOhm at fast_hot and 4.30 kOhm at that crossing. R_F spans
+about 50 to 130 kOhm over the LO cycle at typical, against 32 to 64 kOhm in the plan. Note that
+each step of R2 also raises the channel's sensitivity to ripple on the gate drive by the same
+ratio (see supply rejection).
 
 IF buffer filter
 ----------------
@@ -152,8 +156,8 @@ Supply rejection
 
 Dark, the differential output moves less than -60 dB per volt of supply up to 20 MHz. With
 2.4 uA of photocurrent, every volt of ripple on the triode device's overdrive reaches the output
-as I_DC R1 R2 beta, about 0.95 V with R2 at 6 kOhm, so the gate drive must hold its overdrive
-within about 0.02 V per volt of supply up to 20 MHz. It does not yet, and the supply rejection
+as I_DC R1 R2 beta, about 1.1 V with R2 at 7 kOhm, so the gate drive must hold its overdrive
+within about 0.018 V per volt of supply up to 20 MHz. It does not yet, and the supply rejection
 rows stay open. The attempts so far, each with the psrr bench's worst figure over the lit and
 dark cases and both held extremes:
 
