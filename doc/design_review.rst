@@ -25,9 +25,10 @@ Findings on the plan
      - serious
      - The limiter's tail comes from a constant-gm bias with rhigh resistors and rhigh loads, so
        VA_peak goes as 1/(beta R). A fifth corner, fast_hot, carries the case into CI.
-     - conversion and lodrive at fast_hot in CI. The crossing run at ss, 70 C, bcs is not run yet
-       (pending key ``crossings``). The constant-gm current goes as R^-1.45 rather than R^-2, so
-       k1 follows one rhigh only in part (see the notes).
+     - conversion and lodrive at fast_hot in CI, and once at ss, 70 C, bcs, 1.14 V
+       (``make crossings``). The conversion gain missed 4 kOhm there with R2 at 6 kOhm, and R2
+       went to 7 kOhm. The constant-gm current goes as R^-1.45 rather than R^-2, so k1 follows
+       one rhigh only in part (see the notes).
    * - 2
      - The stability case is the LO trough, where R_F is lowest, not the crest.
      - serious
@@ -64,8 +65,8 @@ Findings on the plan
      - The output clipped at slow_cold at the largest input.
      - minor
      - Rated input 2.4 uA with equal DC. Injector steps 1.25, 2.5 and 3.75 uA.
-     - lodrive runs at the rated input at every corner. The slow_cold conversion run at the rated
-       input and testmode at the third step are not run yet.
+     - lodrive runs at the rated input at every corner. ``make rated`` runs the conversion at the
+       rated input and testmode at the third step, at typical and slow_cold.
    * - 8
      - signoff renumbers extracted devices, so an @ reference to M1 fails once tnet is drawn.
      - minor
@@ -102,8 +103,8 @@ Second set of cases
      - serious
      - psrr runs dark and at 2.4 uA DC, each at both gate-drive extremes, and prints the worst.
        The gate ripple is budgeted at 0.02 V/V up to 20 MHz and printed as gate_ripple_vv.
-     - psrr at every corner and in the mismatch run. The case holds: the row is unmet and
-       listed (gate ripple 0.13 V/V).
+     - psrr at every corner and in the mismatch run. The case holds: the rows stay open after
+       four recorded attempts on the LO driver (see the notes).
    * - 3
      - A signed gain error passes a maximum however low the gain is.
      - serious
