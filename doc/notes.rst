@@ -8,8 +8,9 @@ Budgets reached
 ---------------
 
 The plan's block budgets against the first cut, from schematic runs at typical unless a corner
-is named. The channel figures come from the CI configuration's benches, the block figures from
-the block runs in doc/runs and from the core's own scratch deck where noted.
+is named. The channel figures come from the CI run of commit 2261b7b, the block figures from the
+block runs in doc/runs, and A0 from a scratch deck of the core with the T-networks and an ideal
+gate drive, which is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,13 @@ the block runs in doc/runs and from the core's own scratch deck where noted.
        T-networks; missed, see below
    * - core loop phase margin at the trough, fast and fast_hot
      - 55 deg or more
-     - 84.7 and 94.2 deg (loop bench)
+     - 90.6 and 95.6 deg (loop bench)
    * - cmfb common-mode error
      - 15 mV or less
      - 5.6 mV (cmloop bench, output 305.6 mV against vcm 300.0 mV)
    * - CM loop phase margin
      - 55 deg or more
-     - 83 to 92 deg over the corners (cmloop bench)
+     - 82.9 to 92.2 deg over the corners (cmloop bench)
    * - lo_driver current, VA
      - 0.8 mA, VA 0.10 V
      - 0.25 mA, VA 0.100 V (lo_sweep)
@@ -47,18 +48,17 @@ the block runs in doc/runs and from the core's own scratch deck where noted.
      - 71 uA (injector_dc)
    * - conversion gain at the IF output
      - 7.5 kOhm typical, 5 kOhm fast_hot
-     - 8.9 kOhm typical, 4.6 kOhm fast_hot (conversion bench); fast_hot misses the plan's
-       budget but meets the specification's 4 kOhm
+     - 10.0 kOhm typical, 5.39 kOhm fast_hot (conversion bench)
    * - k1 over corners
      - 0.68 to 1.33 of typical
-     - 0.52 (fast_hot) to 1.39 (slow_cold), taken as the conversion gain's ratio, because the
+     - 0.54 (fast_hot) to 1.35 (slow_cold), taken as the conversion gain's ratio, because the
        constant-gm current does not go as 1/(beta R^2) and the core's loop gain falls hot
    * - supply current
      - 8.4 mA
      - 6.4 mA (supply bench)
    * - input noise at 100 MHz
      - 9 pA/rtHz in all
-     - 4.7 pA/rtHz (noise bench, .noise estimate)
+     - 4.6 pA/rtHz (noise bench, .noise estimate)
 
 Core amplifier gain per stage
 -----------------------------
