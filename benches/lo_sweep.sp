@@ -60,11 +60,6 @@ echo "crest_mv = $&crest_mv"
 echo "gate_margin_mv = $&gate_margin_mv"
 echo "idd_ma = $&idd_ma"
 
-* held span against the running peak-to-peak
-let swing_mv = crest_mv - trough_mv
-let hold_error_pct = 100 * abs($hold_crest_mv - $hold_trough_mv - swing_mv) / swing_mv
-echo "hold_error_pct = $&hold_error_pct"
-
 * 10 to 90 percent edges, each taken after the opposite mid crossing
 let low = trough + 0.1 * (crest - trough)
 let mid = trough + 0.5 * (crest - trough)
@@ -78,6 +73,9 @@ let fall_ns = fall * 1e9
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 
-wrdata lo_sweep.txt v(vg)-v(tmid)
+* held extremes beside the running drive, for the held-span check
+let held_trough = 0 * time + $hold_trough_mv / 1000
+let held_crest = 0 * time + $hold_crest_mv / 1000
+wrdata lo_sweep.txt v(vg)-v(tmid) held_trough held_crest
 .endc
 .end
