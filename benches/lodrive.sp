@@ -21,6 +21,6 @@ echo "replica_vth_mv = $&vth_mv"
 
 tran 20p 500n 0 20p
 let threshold = 0 * time + $vth
-wrdata lodrive.txt v(xdut.xch.vg) v(xdut.xch.xtp.t) v(xdut.xch.xtn.t) v(xdut.xch.tmid) v(vdd) threshold
+wrdata lodrive.txt v(xdut.xch.vg) v(xdut.xch.xt.tp) v(xdut.xch.xt.tn) v(xdut.xch.tmid) v(vdd) threshold
 .endc
 .end

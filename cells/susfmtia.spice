@@ -11,8 +11,7 @@
 .subckt susfmtia_open inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn injp injn vdd vss
 xcore inp inn ampp ampn cmc ibcore vdd vss core_amp
 xcmfb fbp fbn cmc vcm ibcmfb vdd vss cmfb
-xtp inp fbn vg tmid vss tnet
-xtn inn fbp vg tmid vss tnet
+xt inp fbn inn fbp vg tmid vss tnet
 xlo lo tmid vg iblo vdd vss lo_driver
 xbuf fbp fbn ifp ifn ibbuf vdd vss if_buffer
 xinj injp injn rfclk test_en amp0 amp1 ibinj vdd vss injector
