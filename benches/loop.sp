@@ -5,7 +5,7 @@ susfmtia differential loop gain at the lo extremes
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 .param lo_extreme=-1
 
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn inp inn vdd 0 susfmtia_open
+xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn inp inn fbp fbn vdd 0 susfmtia_open
 
 * loop probe, zero at dc
 vprp fbp ampp dc 0 ac 0.5

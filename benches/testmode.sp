@@ -6,7 +6,7 @@ susfmtia test-mode gain against external injection
 .param lo_amp=0.4
 
 * injector outputs brought out through an ammeter, which is a bench measurement element
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn outp outn outp outn injp inn vdd 0 susfmtia_open
+xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn outp outn outp outn injp inn outp outn vdd 0 susfmtia_open
 vinj injp inp dc 0
 
 * external 1.6 ua tone with 1.6 ua dc until 600 ns; the second tone cancels the first from there,

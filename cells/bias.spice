@@ -1,4 +1,4 @@
-.subckt bias iref ibcore ibcmfb iblo ibbuf ibinj vdd vss
+.subckt bias iref ibcore ibcmfb iblo ibbuf ibinj ibsrv vdd vss
 
 * reference
 xm0 x0 iref vss vss sg13_lv_nmos w=10u l=2u ng=2 ; wide for weak inversion, so iref sits near 0.3 v and little leaks into the source impedance
@@ -16,6 +16,8 @@ xm4 x4 iref vss vss sg13_lv_nmos w=10u l=2u ng=2
 xc4 ibbuf vbc x4 vss sg13_lv_nmos w=10u l=1u ng=2
 xm5 x5 iref vss vss sg13_lv_nmos w=10u l=2u ng=2
 xc5 ibinj vbc x5 vss sg13_lv_nmos w=10u l=1u ng=2
+xm8 x8 iref vss vss sg13_lv_nmos w=10u l=2u ng=2
+xc8 ibsrv vbc x8 vss sg13_lv_nmos w=10u l=1u ng=2
 
 * cascode bias
 * the resistor under a half-width copy of the cascode holds the bottom drains near 0.14 v
@@ -31,4 +33,5 @@ xw2 ibcmfb vss cparasitic c=20f
 xw3 iblo vss cparasitic c=20f
 xw4 ibbuf vss cparasitic c=20f
 xw5 ibinj vss cparasitic c=20f
+xw6 ibsrv vss cparasitic c=20f
 .ends

@@ -17,10 +17,4 @@ xm1n tn vg s vss sg13_lv_nmos w=6u l=0.5u ng=2
 xc1p outn tp cap_cmim w=14u l=14u             ; 0.3 pf
 xc1n outp tn cap_cmim w=14u l=14u
 
-* wire loads
-xw1 tp vss cparasitic c=8f
-xw2 tn vss cparasitic c=8f
-xw3 inp vss cparasitic c=5f
-xw4 inn vss cparasitic c=5f
-xw5 vg vss cparasitic c=20f
 .ends

@@ -1,0 +1,54 @@
+.subckt dc_servo outp outn inp inn hold ib vdd vss
+
+* bias
+xmref ib ib vdd vdd sg13_lv_pmos w=10u l=4u              ; 10 ua diode, long for low pedestal noise
+xcref ib vdd cap_cmim w=14u l=14u                        ; holds vsg when vdd ripples
+
+* pedestals, equal to the mean sink current
+* Each input gets back from vdd what its sink takes at rest, so no servo current
+* flows through the t-networks in the dark.
+xmpedp inp ib vdd vdd sg13_lv_pmos w=4u l=4u             ; 4 ua
+xmpedn inn ib vdd vdd sg13_lv_pmos w=4u l=4u
+
+* sense filter
+xrsp outp sensep vss rhigh w=0.5u l=70u                  ; 200 kohm, isolates the core outputs from the pair
+xrsn outn sensen vss rhigh w=0.5u l=70u
+
+* integrator, 0.1 ua tail
+xmotail otail ib vdd vdd sg13_lv_pmos w=0.5u l=20u       ; sets the integrator's gm near 1.4 us
+xmhold ots hold otail vdd sg13_lv_pmos w=1u l=0.13u      ; off while held, so vint keeps its charge
+xmoa odiode sensep ots ots sg13_lv_pmos w=10u l=5u       ; own well, large for a small offset
+xmob vint sensen ots ots sg13_lv_pmos w=10u l=5u
+xmla odiode odiode vss vss sg13_lv_nmos w=1u l=20u       ; long, mirror error under 2 %
+xmlb vint odiode vss vss sg13_lv_nmos w=1u l=20u
+xcint vint vcr cap_cmim w=72u l=72u                      ; 8 pf to vcr, so vint starts equal to vcr
+
+* control reference
+xmcr vcr ib vdd vdd sg13_lv_pmos w=1u l=4u               ; 1 ua
+xrcr vcr vss vss rhigh w=0.5u l=70u                      ; 200 kohm, vcr near odiode so the mirror sees equal drains
+
+* steering pair
+* Each side has its own 4 ua tail and the degeneration sits between the sources. With light
+* the pair is unbalanced, and a shared tail would split its supply ripple unequally.
+xmctailp csp ib vdd vdd sg13_lv_pmos w=4u l=4u
+xmctailn csn ib vdd vdd sg13_lv_pmos w=4u l=4u
+xrd csp csn vss rhigh w=0.5u l=7u                        ; 20 kohm, 8 ua of steering over about 0.25 v
+xmcp dgp vcr csp csp sg13_lv_pmos w=8u l=1u              ; own wells
+xmcn dgn vint csn csn sg13_lv_pmos w=8u l=1u
+
+* sink mirrors
+xmdp dgpx dgp vss vss sg13_lv_nmos w=8u l=8u             ; as the sinks
+xmdpt dgp dgp dgpx vss sg13_lv_nmos w=16u l=1u
+xmdn dgnx dgn vss vss sg13_lv_nmos w=8u l=8u
+xmdnt dgn dgn dgnx vss sg13_lv_nmos w=16u l=1u
+xrfp dgp sgp vss rhigh w=0.5u l=35u                      ; 100 kohm and 0.8 pf keep the mirror noise off the sinks above 2 mhz
+xrfn dgn sgn vss rhigh w=0.5u l=35u
+xcfp sgp vss cap_cmim w=23u l=23u
+xcfn sgn vss cap_cmim w=23u l=23u
+* The sinks are self-cascoded, because with light they carry unequal currents and the inputs
+* follow vdd/4 below 0.3 mhz, so unequal output conductances turn supply ripple into signal.
+xmsp spx sgp vss vss sg13_lv_nmos w=8u l=8u              ; long, low gm for noise
+xmspt inp sgp spx vss sg13_lv_nmos w=16u l=1u            ; wide top, saturated down to 0.25 v
+xmsn snx sgn vss vss sg13_lv_nmos w=8u l=8u
+xmsnt inn sgn snx vss sg13_lv_nmos w=16u l=1u
+.ends
