@@ -3,7 +3,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all gds plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings clean
 
 all: test
 
@@ -14,7 +16,15 @@ sim:
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn cells, built from the script and never committed
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py
+	@for cell in tnet cmfb; do test -s build/gds/$$cell.gds || { echo "error: build/gds/$$cell.gds was not written" >&2; exit 1; }; done
+
+plots: gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
+
+signoff: gds
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 pending:

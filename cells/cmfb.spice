@@ -23,7 +23,4 @@ xmb cmc vcm tail vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xmla da da vss vss sg13_lv_nmos w=4u l=0.5u
 xmlb cmc da vss vss sg13_lv_nmos w=4u l=0.5u           ; cmc rises with the output common mode
 
-* wire loads
-xw1 cms vss cparasitic c=10f
-xw2 cmc vss cparasitic c=10f
 .ends
