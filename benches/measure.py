@@ -6,16 +6,19 @@
     measure.py margin FILE [--name X]
     measure.py settle FILE --start T --tolerance V [--column K] [--name X] [--scale S]
     measure.py mean   FILE --freq F --start T --periods N [--column K] [--name X] [--scale S]
-    measure.py startup FILE --start T --tolerance V --freq F --share R
+    measure.py startup FILE --start T --tolerance V --freq F --share R [--tone-freq F2 --decibels D]
+    measure.py recover FILE --start T --share R [--column K]
     measure.py testmode FILE --external A --start T --second T2 --periods N
     measure.py psrr FILE [FILE ...] [--upto F]
     measure.py lodrive FILE --start T
     measure.py drive FILE --freq F --start T --periods N
 
-startup reads the output common mode (column 1) and the gate drive (column 2):
-settle_us is the later of the common mode settling within the tolerance and the
-gate drive's swing over each period of F settling within the share R of its last
-value. psrr reads, from each AC run, the differential output and the gate drive per
+startup reads the output common mode (column 1), the gate drive (column 2) and the
+differential IF output (column 3): settle_us is the latest of the common mode settling
+within the tolerance, the gate drive's swing over each period of F settling within the
+share R of its last value, and the IF tone's amplitude over each period of F2 (10 MHz)
+settling within D (1 dB) of its last value. recover gives the time after T from which
+the value stays within the share R of its largest excursion from its final value. psrr reads, from each AC run, the differential output and the gate drive per
 volt of supply (columns 1 and 2), and gives the worst rejection up to F (20 MHz)
 over all runs, where it falls, and the largest gate-drive ripple. testmode reads the IF output (column 1) and the injector current (column 2):
 the gain with external injection of amplitude A in the window from T, against the
@@ -151,14 +154,50 @@ def envelope(time, value, freq, start):
     return numpy.array(ends), numpy.array(swings)
 
 
-def startup(time, common, drive, start, tolerance, freq, share):
-    """Later of the common-mode settling and the settling of the gate drive's swing, from start."""
+def tone_settle(time, value, freq, start, decibels):
+    """Time from start after which the tone's amplitude over each whole period of freq stays
+    within decibels of its amplitude over the last three periods."""
+    period = 1 / freq
+    count = int((time[-1] - start) / period * (1 + 1e-9))
+    if count < 6:
+        raise MeasureError("fewer than six tone periods after the start")
+    amplitudes = numpy.array([tone(time, value, freq, start + index * period, 1) for index in range(count)])
+    final = numpy.mean(amplitudes[-3:])
+    if final <= 0:
+        raise MeasureError("the tone has no amplitude at the end of the run")
+    level = 20 * numpy.log10(numpy.maximum(amplitudes, 1e-30) / final)
+    if numpy.max(numpy.abs(level[-3:])) > decibels / 4:
+        raise MeasureError("the tone's amplitude still moves over its last periods")
+    outside = numpy.nonzero(numpy.abs(level) > decibels)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] >= count - 3:
+        raise MeasureError("the tone's amplitude settles only in its last periods, so it may not have settled")
+    return (outside[-1] + 1) * period
+
+
+def startup(time, common, drive, output, start, tolerance, freq, share, tone_freq=10e6, decibels=1.0):
+    """Latest of the common-mode settling, the gate drive's swing and the IF tone's amplitude, from start."""
     common_time = settle(time, common, start, tolerance)
     ends, swings = envelope(time, drive, freq, start)
     if swings[-1] <= 0:
         raise MeasureError("the gate drive has no swing at the end of the run")
     drive_time = settle(ends, swings, start, share * swings[-1])
-    return max(common_time, drive_time), common_time, drive_time
+    tone_time = tone_settle(time, output, tone_freq, start, decibels)
+    return max(common_time, drive_time, tone_time), common_time, drive_time, tone_time
+
+
+def recover(time, value, start, share):
+    """Time from start after which the value stays within share of its largest excursion from its final value."""
+    if not 0 < share < 1:
+        raise MeasureError("the share must lie between 0 and 1")
+    if start >= time[-1]:
+        raise MeasureError("the start is after the end of the run")
+    tail = time >= time[-1] - 0.1 * (time[-1] - start)
+    excursion = numpy.max(numpy.abs(value[time >= start] - numpy.mean(value[tail])))
+    if excursion <= 0:
+        raise MeasureError("the value does not move after the start")
+    return settle(time, value, start, share * excursion)
 
 
 def gain_error(time, output, current, external, start, second, periods, intermediate=10e6, radio=100e6):
@@ -220,8 +259,10 @@ def vectors(path, count):
 def figures(arguments, time, values):
     """The named figures of the kinds that read several vectors of one file."""
     if arguments.kind == "startup":
-        later, common_time, drive_time = startup(time, *values, arguments.start, arguments.tolerance, arguments.freq, arguments.share)
-        return [("settle_us", later * 1e6), ("cm_settle_us", common_time * 1e6), ("lo_settle_us", drive_time * 1e6)]
+        later, common_time, drive_time, tone_time = startup(time, *values, arguments.start, arguments.tolerance, arguments.freq,
+                                                            arguments.share, arguments.tone_freq, arguments.decibels)
+        return [("settle_us", later * 1e6), ("cm_settle_us", common_time * 1e6), ("lo_settle_us", drive_time * 1e6),
+                ("if_settle_us", tone_time * 1e6)]
     if arguments.kind == "lodrive":
         headroom, least = triode(time, *values, arguments.start)
         return [("gate_margin_mv", headroom * 1000), ("triode_margin_mv", least * 1000)]
@@ -248,7 +289,7 @@ def read_loop(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from ngspice wrdata files")
-    parser.add_argument("kind", choices=["tone", "swing", "mean", "margin", "settle", "startup", "testmode", "psrr", "lodrive", "drive"])
+    parser.add_argument("kind", choices=["tone", "swing", "mean", "margin", "settle", "recover", "startup", "testmode", "psrr", "lodrive", "drive"])
     parser.add_argument("--upto", type=float, default=20e6)
     parser.add_argument("file", nargs="+")
     parser.add_argument("--freq", type=float)
@@ -262,9 +303,11 @@ def main(argv=None):
     parser.add_argument("--share", type=float)
     parser.add_argument("--external", type=float)
     parser.add_argument("--second", type=float)
+    parser.add_argument("--tone-freq", type=float, default=10e6)
+    parser.add_argument("--decibels", type=float, default=1.0)
     arguments = parser.parse_args(argv)
     needed = {"tone": ("freq", "start", "periods"), "swing": ("freq", "start", "periods"), "mean": ("freq", "start", "periods"),
-              "settle": ("start", "tolerance"), "margin": (), "startup": ("start", "tolerance", "freq", "share"),
+              "settle": ("start", "tolerance"), "recover": ("start", "share"), "margin": (), "startup": ("start", "tolerance", "freq", "share"),
               "testmode": ("external", "start", "second", "periods"), "psrr": (), "lodrive": ("start",),
               "drive": ("freq", "start", "periods")}[arguments.kind]
     try:
@@ -291,13 +334,16 @@ def main(argv=None):
             print(f"crossover_mhz = {crossing / 1e6:.4g}")
             return 0
         if arguments.kind in ("startup", "lodrive", "drive", "testmode"):
-            time, *values = vectors(arguments.file, {"startup": 2, "lodrive": 6, "drive": 3, "testmode": 2}[arguments.kind])
+            time, *values = vectors(arguments.file, {"startup": 3, "lodrive": 6, "drive": 3, "testmode": 2}[arguments.kind])
             for name, figure in figures(arguments, time, values):
                 print(f"{name} = {figure:.5g}")
             return 0
         time, value = read(arguments.file, arguments.column)
         if arguments.kind == "settle":
             figure = settle(time, value, arguments.start, arguments.tolerance)
+        elif arguments.kind == "recover":
+            print(f"{arguments.name or 'settle_us'} = {recover(time, value, arguments.start, arguments.share) * 1e6:.5g}")
+            return 0
         else:
             figure = {"tone": tone, "swing": swing, "mean": mean}[arguments.kind](time, value, arguments.freq, arguments.start, arguments.periods)
         if arguments.divide <= 0:

@@ -15,6 +15,6 @@ clo loc lo 10p
 .tran 50p 4u 0 50p uic
 .control
 run
-wrdata startup.txt (v(xdut.outp)+v(xdut.outn))/2 v(xdut.xch.vg)-v(xdut.xch.tmid)
+wrdata startup.txt (v(xdut.outp)+v(xdut.outn))/2 v(xdut.xch.vg)-v(xdut.xch.tmid) v(ifp)-v(ifn)
 .endc
 .end

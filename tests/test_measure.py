@@ -136,28 +136,75 @@ def test_settle_fails_when_still_moving():
         measure.settle(time, time * 1e6, 0, 0.005)
 
 
-def test_startup_takes_the_later_of_common_mode_and_lo_swing():
+def if_tone(time, start, rise):
+    """A 10 MHz tone whose amplitude rises from zero at start with the time constant rise."""
+    amplitude = 0.016 * (1 - numpy.exp(-(time - start).clip(0) / rise)) * (time >= start)
+    return amplitude * numpy.sin(2 * math.pi * 10e6 * time)
+
+
+def test_startup_takes_the_latest_of_common_mode_lo_swing_and_if_tone():
     time = sampled(4e-6, 0.2e-9)
     rising = (time >= 1e-6)
     common = 0.3 * (1 - numpy.exp(-(time - 1e-6).clip(0) / 0.1e-6)) * rising
     swing = 0.09 * (1 - numpy.exp(-(time - 1e-6).clip(0) / 0.4e-6)) * rising
     drive = 0.45 + swing * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time))
-    later, common_time, drive_time = measure.startup(time, common, drive, 1e-6, 0.005, 90e6, 0.05)
+    quick = if_tone(time, 1e-6, 0.05e-6)
+    later, common_time, drive_time, tone_time = measure.startup(time, common, drive, quick, 1e-6, 0.005, 90e6, 0.05)
     assert common_time == pytest.approx(0.1e-6 * math.log(60), rel=0.03)
     assert drive_time == pytest.approx(0.4e-6 * math.log(20), rel=0.03)
     assert later == drive_time
     # swapped: a slow common mode and a quick lo
-    later, common_time, drive_time = measure.startup(time, drive * 0 + 0.3 * (1 - numpy.exp(-(time - 1e-6).clip(0) / 0.5e-6)) * rising,
-                                                     0.45 + 0.09 * rising * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time)), 1e-6, 0.005, 90e6, 0.05)
+    later, common_time, drive_time, tone_time = measure.startup(
+        time, 0.3 * (1 - numpy.exp(-(time - 1e-6).clip(0) / 0.5e-6)) * rising,
+        0.45 + 0.09 * rising * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time)), quick, 1e-6, 0.005, 90e6, 0.05)
     assert later == common_time
     assert common_time > drive_time
+    # a slow if tone is the latest
+    later, common_time, drive_time, tone_time = measure.startup(time, common, drive, if_tone(time, 1e-6, 0.8e-6), 1e-6, 0.005, 90e6, 0.05)
+    assert later == tone_time
+    assert tone_time > drive_time
+
+
+def test_tone_settle_within_one_db():
+    time = sampled(6e-6, 0.5e-9)
+    # a rising tone is within 1 dB once 1 - exp(-t/tau) reaches 0.891, after tau ln(9.17)
+    figure = measure.tone_settle(time, if_tone(time, 1e-6, 0.5e-6), 10e6, 1e-6, 1.0)
+    assert figure == pytest.approx(0.5e-6 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=0.1e-6)
+    # a tone falling from twice its final amplitude is within 1 dB after tau ln(1 / 0.122)
+    falling = 0.016 * (1 + numpy.exp(-(time - 1e-6).clip(0) / 0.5e-6)) * numpy.sin(2 * math.pi * 10e6 * time)
+    figure = measure.tone_settle(time, falling, 10e6, 1e-6, 1.0)
+    assert figure == pytest.approx(0.5e-6 * math.log(1 / (10 ** (1 / 20) - 1)), abs=0.1e-6)
+
+
+def test_tone_settle_fails_without_tone_or_while_rising():
+    time = sampled(3e-6, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_settle(time, 0 * time, 10e6, 1e-6, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_settle(time, if_tone(time, 1e-6, 5e-6), 10e6, 1e-6, 1.0)
+
+
+def test_recover_from_a_step_of_either_sign():
+    time = sampled(80e-6, 10e-9)
+    for sign in (1, -1):
+        value = sign * 0.1 * numpy.exp(-(time - 1e-6).clip(0) / 5e-6) * (time >= 1e-6)
+        # within 1 % of the 0.1 v step after 5 us x ln(100) = 23.0 us
+        assert measure.recover(time, value, 1e-6, 0.01) == pytest.approx(5e-6 * math.log(100), rel=0.01)
+
+
+def test_recover_fails_when_flat_or_still_moving():
+    time = sampled(80e-6, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.recover(time, 0.2 + 0 * time, 1e-6, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.recover(time, 0.1 * numpy.exp(-time / 40e-6), 1e-6, 0.01)
 
 
 def test_startup_dead_lo_fails():
     time = sampled(4e-6, 0.5e-9)
     common = 0.3 * (time >= 1e-6)
     with pytest.raises(measure.MeasureError):
-        measure.startup(time, common, 0.45 + 0 * time, 1e-6, 0.005, 90e6, 0.05)
+        measure.startup(time, common, 0.45 + 0 * time, if_tone(time, 1e-6, 0.05e-6), 1e-6, 0.005, 90e6, 0.05)
 
 
 # test-mode gain
