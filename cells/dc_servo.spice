@@ -30,8 +30,8 @@ xrcr vcr vss vss rhigh w=0.5u l=70u                      ; 200 kohm, vcr near od
 * steering pair
 * Each side has its own 4 ua tail and the degeneration sits between the sources. With light
 * the pair is unbalanced, and a shared tail would split its supply ripple unequally.
-xmctailp csp ib vdd vdd sg13_lv_pmos w=4u l=4u
-xmctailn csn ib vdd vdd sg13_lv_pmos w=4u l=4u
+xmctailp csp ib vdd vdd sg13_lv_pmos w=8u l=8u               ; long for output resistance
+xmctailn csn ib vdd vdd sg13_lv_pmos w=8u l=8u
 xrd csp csn vss rhigh w=0.5u l=7u                        ; 20 kohm, 8 ua of steering over about 0.25 v
 xmcp dgp vcr csp csp sg13_lv_pmos w=8u l=1u              ; own wells
 xmcn dgn vint csn csn sg13_lv_pmos w=8u l=1u
