@@ -131,3 +131,100 @@ Second set of cases
        settling plus several IF periods (at least 1 us), given in the datasheet and checked in
        the sequencer's bench.
      - Not built yet (pending key ``sequencer``).
+
+Findings on the first cut and the revised plan
+----------------------------------------------
+
+The first cut was read as netlists and waveforms, and its supply-rejection deck was rerun in every
+mismatch sample with one ideal stand-in at a time in a scratch copy. The plan was then changed
+(a dc servo at the input, own wells for the core's input pairs, quieter core tails, a smaller core
+offset), and the change was worked through once more by reading and hand calculation before any
+circuit was drawn. Findings 10 to 14 come from the first cut, 15 to 19 from the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - With 2.4 uA of light the photodiode's DC flows through R_F, so each volt of gate ripple
+       reaches the output as I_DC R1 R2 beta, and the DC at the core outputs is modulated by the
+       core's supply-dependent gain. The lit rejection read 9.7 dB at slow.
+     - serious
+     - dc_servo sinks the photodiode's DC at the input and holds the differential DC at the core
+       outputs near zero. The gate ripple keeps its own row for the correction current's path.
+     - psrr lit and dark at both held extremes at every corner and in the mismatch run.
+   * - 11
+     - In mismatch the core turns supply ripple into a differential signal, through the body
+       effect of input pairs whose wells sit on vdd and through tails with only 0.2 to 0.3 V
+       across them. The first cut's notes put the whole failure on the gate drive.
+     - serious
+     - Each input pair in its own n-well on its source. Tails at L = 0.5 um with their gates
+       filtered from the diode and held to vdd by 5.4 pF. Ten separate units a side in the first
+       pair and four in the second, and longer bleeders, for a 3.7 times smaller offset.
+     - psrr in the mismatch run, and the path table in the design notes. The tails still move
+       21 %/V at DC and about 90 %/V at 20 MHz (core_block), against the plan's 10 %/V, and are
+       the largest share in the worst sample.
+   * - 12
+     - The photodiode's DC and the core's offset put 100 to 200 mV of DC at the IF output.
+     - minor
+     - dc_servo removes both at the core outputs.
+     - offset row (sigma of 20 samples, reported) and the servo_rails bench, which prints the DC
+       that the servo leaves at the core outputs dark and at 2.4 uA.
+   * - 13
+     - A slow servo leaks a decaying DC into short DFT windows after every DC step.
+     - serious
+     - test_en holds the servo, so test steps settle at the core loop's speed. Normal-mode
+       windows start from an operating point in which the servo has settled.
+     - testmode at every corner with the servo held; servo_startup at every corner.
+   * - 14
+     - A0 is a third of the plan's, so the conversion gain at fast_hot has 1.3 dB over 4 kOhm.
+     - minor
+     - None required. A0 is 68 at typical and 48 at fast_hot after the core's revision.
+     - conversion on the extracted core at every corner, with the schematic figure beside it in
+       the README.
+   * - 15
+     - The servo's range is smaller than the offset correction it must supply, so samples rail.
+     - serious
+     - The steering pair has 8 uA of range either way about 4 uA pedestals, and the core's offset
+       was cut 3.7 times, so the correction is about 0.2 uA sigma.
+     - servo_rail_margin at every corner and servo_rail_margin_mismatch in the 20 samples, dark
+       and at 2.4 uA (own rows, at least 20 mV of saturation margin on the integrator's output
+       devices).
+   * - 16
+     - An integrator that powers up at one end of its range holds the core off or saturated
+       until the servo recovers.
+     - serious
+     - The integrator capacitor is returned to the steering pair's reference, so the integrator
+       starts at zero correction. settle_us also covers the IF tone's amplitude within 1 dB.
+     - startup at every corner (settle_us now the latest of output common mode, LO swing and
+       IF tone) and servo_startup (own row, 50 us).
+   * - 17
+     - The supply-rejection shares did not close, and the sinks' unequal output conductance
+       with light was missing from them.
+     - serious
+     - Every path has a share in the plan. The sinks are self-cascoded and the steering pair has
+       a tail on each side with its degeneration between the sources, because a shared tail splits
+       its ripple in the ratio of the unequal currents.
+     - path table in the design notes, measured at the worst corner and in the worst sample by
+       runs that isolate one path at a time.
+   * - 18
+     - Raising A0 to the plan's 120 to 200 breaks the core's phase margin at the trough.
+     - serious
+     - A0 stays near 68 (48 at fast_hot). Any change of A0 is first checked with the loop bench
+       at the trough at fast and fast_hot.
+     - phase_margin at both extremes at every corner, on the extracted core.
+   * - 19
+     - Without the servo in the model, the model's supply rejection at 2.4 uA is far below the
+       transistors'.
+     - minor
+     - The model takes the servo's range, crossover, offset and sink conductance from a dc_servo
+       block run and holds it in test mode.
+     - Not built yet (pending key ``model``).
+
+The tnet cell holds both halves of the T-network, so that their resistors can be interdigitated
+in one array. Its nets and devices are those of the plan, so the change was not reviewed again.

@@ -151,14 +151,13 @@ both at 5/8 vdd, the tail is a self-cascode, its gate has 2.4 pF, and the pair i
 whose smaller gate capacitance also cut the LO feedthrough on top. drive_error_pct is now 3 to
 4% in the loop bench at every corner.
 
-Supply rejection
-----------------
+Supply rejection of the first cut
+---------------------------------
 
-Dark, the differential output moves less than -60 dB per volt of supply up to 20 MHz. With
-2.4 uA of photocurrent, every volt of ripple on the triode device's overdrive reaches the output
+The first cut had no dc servo. Dark, the differential output moved less than -60 dB per volt
+of supply up to 20 MHz. With 2.4 uA of photocurrent, every volt of ripple on the triode device's overdrive reaches the output
 as I_DC R1 R2 beta, about 1.1 V with R2 at 7 kOhm, so the gate drive must hold its overdrive
-within about 0.018 V per volt of supply up to 20 MHz. It does not yet, and the supply rejection
-rows stay open. The attempts so far, each with the psrr bench's worst figure over the lit and
+within about 0.018 V per volt of supply up to 20 MHz. It did not, and the attempts on the LO driver alone, each with the psrr bench's worst figure over the lit and
 dark cases and both held extremes:
 
 .. list-table::
@@ -217,6 +216,132 @@ shift took 12.5 mV/V off the trough, so its drain went on top; and the amplifier
 from the PMOS mirror gate, carried that gate's ripple above 1 MHz straight into top until its gate
 was filtered to vdd. The next step is a single wide top PMOS with a gain stage ahead of it, and
 more headroom for top at 1.14 V.
+
+
+These notes first put the whole failure on the gate drive. That was wrong. Runs of the psrr deck
+with one ideal stand-in at a time showed four paths: the photodiode's DC through R_F and at the
+core outputs, the body effect of core input pairs whose wells sat on vdd, core tails with only
+0.2 to 0.3 V across them, and, once the DC is taken out at the input, the offset-correction
+current through the T-networks moved by the gate ripple. The gate drive alone is the last of
+these, and with the dc servo in place it is the smallest (see below).
+
+Supply rejection with the dc servo
+----------------------------------
+
+dc_servo senses the core outputs through 200 kOhm and a 0.1 uA integrator, whose 8 pF capacitor
+returns to the steering pair's reference so that it powers up at zero correction. The integrator
+steers 8 uA between two self-cascoded sinks on inp and inn, and two 4 uA pedestals from vdd give
+back to each input what its sink takes at rest, so no servo current flows through the
+T-networks in the dark. The sink gates are filtered at about 2 MHz to keep the mirror noise off
+the inputs. The loop crosses over at 34 to 132 kHz with 71 deg or more of margin at every
+corner and both LO extremes (servo_loop, schematic, commit of the servo's own rows).
+
+The servo's own first cut had one 8 uA tail under the steering pair and plain long sinks. It read
+35.4 dB at typical and 17.9 dB at slow_cold, worst with light at the crest near 0.2 MHz, above
+the servo's crossover and below the vcm filter's 0.3 MHz. Scratch runs with one ideal part at a
+time found the cause. With light the two sinks carry unequal currents, so their unequal output
+conductances turn the inputs' common-mode ripple (vdd/4 below 0.3 MHz) into a differential
+current, and a shared tail splits its own supply ripple in the ratio of the unequal currents. An
+ideal tail took slow_cold to 37.4 dB and typical to 39.7 dB. The sinks and their diodes became
+self-cascodes (8/8 um under 16/1 um), and each side of the steering pair got its own tail with
+the 20 kOhm degeneration between the sources.
+
+The integrator's output level also matters. With vint far above the mirror diode's level, the
+integrator's two drains sit at unequal voltages and its output current follows the sense nodes'
+common-mode ripple. Raising vcr by 30 % took slow_cold from 38 to 22 dB. vcr is set near the
+mirror diode's level, which leaves the least rail margin at fast_hot (28 mV against the own row's
+20 mV).
+
+Paths at the worst corner and the worst sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each share is the change in the worst differential output per volt of supply, DC to 20 MHz, lit
+and dark at both held extremes, when one part is made ideal in a scratch copy that is not kept:
+the core tails replaced by ideal current sources, the LO driver or the dc servo fed from a quiet
+1.2 V source of their own, the input pairs' wells put back on vdd. The worst nominal corner is
+slow and the worst sample of the 20 at typical is sample 14. The runs are psrr decks on the
+schematic with the T-network and the CMFB extracted, at the design of the last attempt below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Plan's share
+     - slow, nominal
+     - typical, sample 14
+     - How it was taken
+   * - Light, after the servo
+     - 1 mV/V
+     - 11.3 mV/V lit against 0.5 dark
+     - 18.7 lit against 14.5 dark
+     - lit and dark runs of the same deck (includes the servo's share)
+   * - Pair wells
+     - 1 mV/V
+     - none, removed (0.0 if undone)
+     - none, removed (0.9 more if undone)
+     - wells put back on vdd
+   * - Core tails
+     - 3 mV/V
+     - 0.5 mV/V
+     - 11.5 mV/V
+     - ideal core tails
+   * - Offset through the gate drive
+     - 3 mV/V
+     - -1.4 mV/V (the gate ripple partly cancels another path)
+     - -0.1 mV/V
+     - LO driver on a quiet supply
+   * - Servo sink conductance, tails and offset
+     - 1 mV/V
+     - 7.2 mV/V
+     - 3.9 mV/V
+     - dc servo on a quiet supply
+   * - Capacitive asymmetry
+     - 1 mV/V
+     - not separated
+     - not separated
+     - the schematic mismatch run varies no capacitor, so this share shows only in the extracted
+       core
+   * - Total
+     - 10 mV/V (40 dB)
+     - 11.8 mV/V (38.6 dB)
+     - 18.7 mV/V (34.6 dB)
+     -
+
+Shares do not add exactly, because the paths add as phasors and differ in frequency. The servo's
+share at slow is what remains of the sink-conductance and tail paths above, and with the servo on
+a quiet supply the lit output is still 4.6 mV/V, which is the sinks' conductance against the
+inputs' common-mode ripple. In the worst sample the core tails dominate, at 0.36 MHz and again
+at 8 to 11 MHz, because their current still moves 21 %/V at DC and about 90 %/V at 20 MHz
+(core_block), against the plan's 10 %/V. The gate drive moves 0.08 V/V at typical and 0.54 V/V at
+fast_hot, but with the core's offset cut to 0.8 mV sigma its path is under 0.1 mV/V.
+
+Attempts with the servo
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row gives the psrr deck's worst figure, schematic with the T-network and the CMFB
+extracted, nominal at the worst corner and in the worst of 20 samples at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change, and the share it followed from
+     - Worst corner
+     - Worst sample
+   * - 1
+     - dc servo with one shared tail and plain sinks, first-cut core
+     - 17.9 dB (slow_cold)
+     - 16.1 dB
+   * - 2
+     - self-cascoded sinks and split tails (servo share), then the revised core with own wells,
+       filtered L = 0.5 um tails and a 3.7 times smaller offset (wells, tails, offset shares)
+     - 37.5 dB (slow)
+     - 33.8 dB
+   * - 3
+     - 5.4 pF instead of 2.4 pF on the core tails' gate and 8/8 um servo tails (core and servo
+       tail shares)
+     - 38.6 dB (slow)
+     - 34.6 dB
 
 Simulator checks
 ----------------
