@@ -14,7 +14,7 @@ xcore inp inn outp outn cmc ibcore vddcore 0 core_amp
 iref vdd iref dc 10u
 riref iref 0 1meg
 ciref iref 0 0.5p
-xbias iref ibcore ibcmfb iblo ibbuf ibinj vdd 0 bias
+xbias iref ibcore ibcmfb iblo ibbuf ibinj ibsrv vdd 0 bias
 vspare1 vdd iblo dc 0
 vspare2 vdd ibinj dc 0
 
