@@ -5,12 +5,12 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings clean
 
 all: test
 
 # conversion gain of the whole channel at typical
-sim:
+sim: extract
 	$(SIGNOFF) sim signoff/susfmtia.toml conversion --corner typical --out build/sim
 
 measure-test:
@@ -19,12 +19,18 @@ measure-test:
 # drawn cells, built from the script and never committed
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py
-	@for cell in tnet cmfb; do test -s build/gds/$$cell.gds || { echo "error: build/gds/$$cell.gds was not written" >&2; exit 1; }; done
+	@for cell in tnet cmfb core_amp; do test -s build/gds/$$cell.gds || { echo "error: build/gds/$$cell.gds was not written" >&2; exit 1; }; done
+
+# the core's extraction with its tail fingers merged, which the channel simulates
+extract: gds
+	$(SIGNOFF) extract signoff/core_amp.toml core_amp
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/core_amp.spice build/merged/core_amp.spice
 
 plots: gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
-signoff: gds
+signoff: extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 pending:
@@ -34,26 +40,26 @@ test: measure-test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 # block runs kept outside CI, results recorded in doc/runs
-lo-sweep:
+lo-sweep: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep -j $(JOBS) --corner typical --at loamp=0.2,0.4,0.6 --out build/lo_sweep_amplitude | tee build/lo_sweep_amplitude.log
 	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/lo_sweep_corners | tee build/lo_sweep_corners.log
 	$(SIGNOFF) sim signoff/susfmtia.toml lo_psrr -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/lo_psrr | tee build/lo_psrr.log
 	$(PYTHON) doc/tabulate.py "LO driver block runs" "make lo-sweep" build/lo_sweep_amplitude.log build/lo_sweep_corners.log build/lo_psrr.log > doc/runs/lo_sweep.rst
 
-ifbuf-sweep:
+ifbuf-sweep: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml ifbuf_ac -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/ifbuf | tee build/ifbuf.log
 	$(PYTHON) doc/tabulate.py "IF buffer block runs" "make ifbuf-sweep" build/ifbuf.log > doc/runs/ifbuf_sweep.rst
 
-injector-sweep:
+injector-sweep: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical --at code=1,2,3 --out build/injector_codes | tee build/injector_codes.log
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/injector_corners | tee build/injector_corners.log
 	$(PYTHON) doc/tabulate.py "Injector and bias block runs" "make injector-sweep" build/injector_codes.log build/injector_corners.log > doc/runs/injector_sweep.rst
 
 # the rated 2.4 ua input and the injector's third step, where the output swing is largest
-rated:
+rated: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j $(JOBS) --corner typical,slow_cold --at ipd_rf=2.4e-6 --out build/rated_conversion | tee build/rated_conversion.log
 	$(SIGNOFF) sim signoff/susfmtia.toml testmode -j $(JOBS) --corner typical,slow_cold --at code0=1 --out build/rated_testmode | tee build/rated_testmode.log
@@ -63,8 +69,8 @@ rated:
 CROSSINGS := --corner ss_hot_bcs,ff_cold_wcs -j $(JOBS)
 crossings:
 	mkdir -p build
-	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep $(CROSSINGS) --out build/crossings | tee build/crossings.log
-	$(SIGNOFF) sim benches/crossings.toml loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
+	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim benches/crossings.toml loop servo_loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
 	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > doc/runs/crossings.rst
 
 clean:

@@ -1,5 +1,6 @@
-* core_amp alone: differential dc gain and output common mode with cmc held at its nominal level
+susfmtia core amplifier alone, dc gain and output common mode with cmc held
 
+* cmc as the cmfb sets it at typical
 .param vin={vdd/4} vcmc=0.55
 
 xdut inp inn outp outn cmc ib vdd vss core_amp

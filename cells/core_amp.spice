@@ -4,8 +4,8 @@
 xmref ib ib vdd vdd sg13_lv_pmos w=5u l=0.5u             ; 10 ua diode, same length and density as the tails
 * The tail gates are filtered from the diode and held to vdd by the capacitor, because the route
 * capacitance on ib would otherwise put supply ripple on every tail above a few mhz.
-xrf ib bp vss rhigh w=1u l=60u                           ; about 85 kohm, pole near 0.8 mhz with xcf
-xcf bp vdd cap_cmim w=40u l=40u                          ; 2.4 pf to vdd
+xrf ib bp vss rhigh w=1u l=60u                           ; about 85 kohm, pole near 0.35 mhz with xcf
+xcf bp vdd cap_cmim w=60u l=60u                          ; 5.4 pf to vdd, against the tails' gate-drain coupling
 xmnb nb bp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10       ; 100 ua into the sink reference
 xmnd nb nb vss vss sg13_lv_nmos w=8u l=0.5u ng=2         ; sink reference, same length as the bleeders
 
@@ -66,11 +66,4 @@ xr3b outn vss vss rppd w=2.4u l=4.4u
 xmb3a outp nb vss vss sg13_lv_nmos w=32u l=0.5u ng=6     ; bleeds 0.4 ma of each side
 xmb3b outn nb vss vss sg13_lv_nmos w=32u l=0.5u ng=6
 
-* wire loads
-xw1 o1n vss cparasitic c=15f
-xw2 o1p vss cparasitic c=15f
-xw3 o2n vss cparasitic c=15f
-xw4 o2p vss cparasitic c=15f
-xw5 outp vss cparasitic c=20f
-xw6 outn vss cparasitic c=20f
 .ends

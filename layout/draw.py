@@ -6,6 +6,7 @@ import pya
 LIBRARY = "SG13_dev"
 OUTPUT = "build/gds"
 
+ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -23,6 +24,10 @@ STRIP_OFFSET = 0.07
 POLY_OFFSET = 0.34
 GATE_LENGTH = 0.5
 POLY_OVERHANG = 0.18
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
 
 
 class Sheet:
@@ -49,6 +54,7 @@ class Sheet:
         return cell.dbbox().transformed(trans)
 
     def rect(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.top.shapes(self.layout.layer(*layer)).insert(box)
 
@@ -389,7 +395,327 @@ def draw_cmfb():
     sheet.write()
 
 
-CELLS = {"tnet": draw_tnet, "cmfb": draw_cmfb}
+VIA_PITCH = 0.5
+
+
+def via_fill(sheet, x1, y1, x2, y2):
+    """Metal1 and Metal2 over the box, joined by as many Via1 as fit."""
+    sheet.rect(METAL1, x1, y1, x2, y2)
+    sheet.rect(METAL2, x1, y1, x2, y2)
+    x1, x2 = min(x1, x2), max(x1, x2)
+    y1, y2 = min(y1, y2), max(y1, y2)
+    columns = max(1, int((x2 - x1 - 0.29) / VIA_PITCH) + 1)
+    rows = max(1, int((y2 - y1 - 0.29) / VIA_PITCH) + 1)
+    for i in range(columns):
+        for j in range(rows):
+            x = snap((x1 + x2) / 2 + (i - (columns - 1) / 2) * VIA_PITCH)
+            y = snap((y1 + y2) / 2 + (j - (rows - 1) / 2) * VIA_PITCH)
+            sheet.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+class Spines:
+    """Vertical Metal1 nets on the right of the cell, reached by Metal2 tracks."""
+
+    def __init__(self, sheet, x0, widths, gap=0.8):
+        self.sheet = sheet
+        self.x = {}
+        self.widths = widths
+        self.span = {}
+        x = x0
+        for net, width in widths.items():
+            self.x[net] = x + width / 2
+            x += width + gap
+
+    def reach(self, net):
+        return self.x[net] + self.widths[net] / 2
+
+    def join(self, net, y, width):
+        half = self.widths[net] / 2
+        via_fill(self.sheet, self.x[net] - half, y - width / 2, self.x[net] + half, y + width / 2)
+        low, high = self.span.get(net, (y, y))
+        self.span[net] = (min(low, y - width / 2), max(high, y + width / 2))
+
+    def draw(self):
+        for net, (low, high) in self.span.items():
+            self.sheet.vwire(METAL1, self.x[net], low, high, self.widths[net])
+            self.sheet.label(METAL1_LABEL, net, self.x[net], (low + high) / 2)
+
+
+class MosRow:
+    """MOS units side by side on one baseline, ending at a common right edge, with sources and
+    drains on Metal2 tracks over the active area and gates on Metal2 buses above it."""
+
+    def __init__(self, sheet, kind, y0, gap=0.7):
+        self.sheet = sheet
+        self.kind = kind
+        self.y0 = y0
+        self.gap = gap
+        self.items = []
+        self.units = []
+        self.taps = []
+
+    def add(self, w, l, ng, d, g, s, dummy=False):
+        cell = self.sheet.pcell(self.kind, w=f"{w}u", l=f"{l}u", ng=ng)
+        activ = cell.dbbox_per_layer(self.sheet.layout.layer(*ACTIV))
+        self.items.append(dict(cell=cell, l=l, ng=ng, height=activ.height(), width=activ.width(),
+                               d=d, g=g, s=s, dummy=dummy))
+
+    def tap(self, net, length=4.4):
+        """Well or substrate tie in line with the units, joined to the track of its net."""
+        kind = "ntap1" if self.kind == "pmos" else "ptap1"
+        self.items.append(dict(cell=self.sheet.pcell(kind, w="1u", l=f"{length}u"), net=net, length=length))
+
+    def length(self):
+        total = 0.0
+        for i, item in enumerate(self.items):
+            if "net" in item:
+                total += 1.0 + (0.4 if i else 0.0) + (1.1 if i + 1 < len(self.items) else 0.0)
+            else:
+                total += item["width"] + (self.gap if i + 1 < len(self.items) else 0.0)
+        return total
+
+    def place(self, right):
+        self.left = snap(right - self.length())
+        x = self.left
+        for i, item in enumerate(self.items):
+            if "net" in item:
+                x += 0.4 if i else 0.0
+                self.sheet.place(item["cell"], x, self.y0 + 0.3)
+                self.taps.append((x, item["net"], item["length"]))
+                x += 1.0 + 1.1
+            else:
+                self.sheet.place(item["cell"], x, self.y0)
+                self.units.append(dict(item, x=x))
+                x += item["width"] + self.gap
+        self.right = right
+
+    def top(self):
+        return self.y0 + max(u["height"] for u in self.items if "net" not in u)
+
+    def finish(self, right, tracks, buses, spines):
+        """tracks: net to (centre above the baseline, width); buses: net to height above the row."""
+        self.place(right)
+        sheet = self.sheet
+        for x, net, length in self.taps:
+            y, width = tracks[net]
+            low = max(self.y0 + y - width / 2, self.y0 + 0.47)
+            high = min(self.y0 + y + width / 2, self.y0 + 0.13 + length)
+            via_fill(sheet, x + 0.2, low, x + 0.8, high)
+
+        for unit in self.units:
+            pitch = unit["l"] + 0.38
+            x0 = unit["x"]
+            strips = [x0 + 0.15 + i * pitch for i in range(unit["ng"] + 1)]
+            for i, x in enumerate(strips):
+                net = unit["s"] if i % 2 == 0 or unit["dummy"] else unit["d"]
+                y, width = tracks[net]
+                via_fill(sheet, x - 0.145, self.y0 + y - width / 2, x + 0.145, self.y0 + y + width / 2)
+
+            gates = [x0 + 0.34 + unit["l"] / 2 + i * pitch for i in range(unit["ng"])]
+            bar = self.y0 + unit["height"] + POLY_OVERHANG
+            left = min(gates) - 0.25
+            gate_contacts(sheet, left, max(gates) + 0.25, bar, gates, above=True)
+            if unit["dummy"]:
+                sheet.rect(METAL1, strips[0] - 0.08, bar + 0.01, left + 0.3, bar + 0.29)
+                sheet.rect(METAL1, strips[0] - 0.08, bar - 0.3, strips[0] + 0.08, bar + 0.29)
+                continue
+            stub = gates[len(gates) // 2]
+            bus = self.top() + buses[unit["g"]]
+            sheet.vwire(METAL1, stub, bar + 0.1, bus, 0.3)
+            via_fill(sheet, stub - 0.15, bus - 0.25, stub + 0.15, bus + 0.25)
+
+        for net, (y, width) in tracks.items():
+            end = spines.reach(net) if net in spines.x else self.right
+            sheet.hwire(METAL2, self.left - 0.2, end, self.y0 + y, width)
+            if net in spines.x:
+                spines.join(net, self.y0 + y, width)
+        for net, height in buses.items():
+            stubs = [u["x"] for u in self.units if u["g"] == net and not u["dummy"]]
+            end = spines.reach(net) if net in spines.x else self.right
+            sheet.hwire(METAL2, min(stubs) - 0.5, end, self.top() + height, 0.5)
+            if net in spines.x:
+                spines.join(net, self.top() + height, 0.5)
+            else:
+                sheet.label(METAL2_LABEL, net, min(stubs), self.top() + height)
+
+    def well(self, bottom=None, top=None):
+        bottom = self.y0 - 0.31 if bottom is None else bottom
+        top = self.top() + 0.31 if top is None else top
+        self.sheet.rect(NWELL, self.left - 0.5, bottom, self.right + 0.5, top)
+
+
+def even_tracks(nets, height, margin=0.2):
+    pitch = (height - 2 * margin) / len(nets)
+    return {net: (margin + (i + 0.5) * pitch, pitch - 0.45) for i, net in enumerate(nets)}
+
+
+def interleave(a, b, pairs):
+    """ABBA order of pairs of units, so that both sides share a centroid."""
+    return [a, b, b, a] * (pairs // 2) + ([a, b] if pairs % 2 else [])
+
+
+def draw_core_amp():
+    sheet = Sheet("core_amp")
+    bus = {0: 1.3, 1: 2.3, 2: 3.3}
+
+    # tails in units of ten fingers, ten units a row with a well tie every three
+    tails = ["s1"] * 20 + ["s2"] * 15 + ["s3"] * 15
+    groups = [tails[i:i + 10] for i in range(0, len(tails), 10)]
+    tail_rows = []
+    for group in groups:
+        row = MosRow(sheet, "pmos", 0.0)
+        for i, net in enumerate(group):
+            if i % 3 == 0:
+                row.tap("vdd")
+            row.add(50, 0.5, 10, net, "bp", "vdd")
+        row.tap("vdd")
+        tail_rows.append(row)
+    right = snap(max(row.length() for row in tail_rows) + 2.0)
+    widths = {"vdd": 4.0, "vss": 4.0, "s1": 1.6, "s2": 1.6, "s3": 1.6, "bp": 1.0, "nb": 1.0, "ib": 1.0,
+              "o1n": 1.6, "o1p": 1.6, "o2n": 1.6, "o2p": 1.6, "outp": 2.0, "outn": 2.0}
+    spines = Spines(sheet, right + 1.5, widths)
+
+    # load resistors right of xrf, every stage D A B B A D with each load as two parallel halves
+    y = 6.0
+    loads = [("o1n", "o1p", 2.0, 9.2), ("o2n", "o2p", 1.0, 5.8), ("outp", "outn", 1.2, 4.4)]
+    units = []
+    for a, b, width, length in loads:
+        units.append(None)
+        units += [(width, length, "vss")] + [(width, length, n) for n in (a, b, b, a)] + [(width, length, "vss")]
+    segments = 4
+    xrf_length = 60.0 / segments
+    res_gap = 1.0
+    span = segments * 2.0 + sum(1.5 if u is None else u[0] + res_gap for u in units) - res_gap
+    x = right - span
+    top_base = y + xrf_length + 0.43
+    top_buses = {"vss": 1.0, "o1n": 2.6, "o1p": 4.2, "o2n": 5.8, "o2p": 7.4, "outp": 9.0, "outn": 10.6}
+    bottom_buses = {"vss": (-1.9, 2.4), "ib": (-3.8, 0.6), "bp": (-4.8, 0.6)}
+    sheet.place(sheet.pcell("ptap1", w="1u", l="4u"), x - 2.5, y + 1.0)
+    vss_y, vss_width = bottom_buses["vss"]
+    via_fill(sheet, x - 2.3, y + vss_y - vss_width / 2, x - 1.7, y + 1.2)
+    for net, (height, width) in bottom_buses.items():
+        sheet.hwire(METAL2, x - 2.3 if net == "vss" else x, spines.reach(net), y + height, width)
+        spines.join(net, y + height, width)
+
+    # xrf, four rhigh segments in series from ib to bp
+    xrf = sheet.pcell("rhigh", w="1u", l=f"{xrf_length}u", b=0)
+    for i in range(segments):
+        sheet.place(xrf, x + i * 2.0, y)
+        if i + 1 < segments:
+            head = y + xrf_length + 0.28 if i % 2 == 0 else y - 0.28
+            sheet.hwire(METAL1, x + i * 2.0 + 0.5, x + (i + 1) * 2.0 + 0.5, head, 0.26)
+    for i, net in ((0, "ib"), (segments - 1, "bp")):
+        centre = x + i * 2.0 + 0.5
+        height, width = bottom_buses[net]
+        sheet.vwire(METAL1, centre, y - 0.28, y + height - width / 2, 0.8)
+        via_fill(sheet, centre - 0.4, y + height - width / 2, centre + 0.4, y + height + width / 2)
+    x += segments * 2.0
+
+    for unit in units:
+        if unit is None:
+            x += 1.5
+            continue
+        width, length, net = unit
+        sheet.place(sheet.pcell("rppd", w=f"{width}u", l=f"{length}u", b=0), x, y)
+        centre = x + width / 2
+        stub = 0.8
+        bus_y = top_base + top_buses[net]
+        sheet.vwire(METAL1, centre, y + length + 0.28, bus_y + 0.3, stub)
+        via_fill(sheet, centre - stub / 2, bus_y - 0.3, centre + stub / 2, bus_y + 0.3)
+        sheet.vwire(METAL1, centre, y - 0.28, y + vss_y + vss_width / 2, stub)
+        via_fill(sheet, centre - stub / 2, y + vss_y - vss_width / 2, centre + stub / 2, y + vss_y + vss_width / 2)
+        x += width + res_gap
+    for net, height in top_buses.items():
+        sheet.hwire(METAL2, right - span, spines.reach(net), top_base + height, 0.6 if net == "vss" else 1.0)
+        spines.join(net, top_base + height, 0.6 if net == "vss" else 1.0)
+
+    # sinks, stage 1 and 2 ABBA between dummies, then stage 3 on both sides of the reference
+    y = top_base + 14.0
+    row = MosRow(sheet, "nmos", y)
+    row.tap("vss")
+    row.add(10, 0.5, 2, "vss", "vss", "vss", dummy=True)
+    for side in interleave("a", "b", 2):
+        row.add(20, 0.5, 4, {"a": "o1n", "b": "o1p"}[side], "nb", "vss")
+    row.tap("vss")
+    for side in interleave("a", "b", 2):
+        row.add(15, 0.5, 3, {"a": "o2n", "b": "o2p"}[side], "nb", "vss")
+    row.add(10, 0.5, 2, "vss", "vss", "vss", dummy=True)
+    row.tap("vss")
+    row.finish(right, even_tracks(["vss", "o1n", "o1p", "o2n", "o2p"], 5.0), {"nb": bus[0]}, spines)
+    lower_left = [row.left]
+
+    y = row.top() + 5.0
+    row = MosRow(sheet, "nmos", y)
+    row.tap("vss", 3.4)
+    row.add(32, 0.5, 6, "outp", "nb", "vss")
+    row.add(8, 0.5, 2, "nb", "nb", "vss")
+    row.add(32, 0.5, 6, "outn", "nb", "vss")
+    row.tap("vss", 3.4)
+    row.finish(right, even_tracks(["vss", "outp", "outn", "nb"], 4.0), {"nb": bus[0]}, spines)
+    lower_left.append(row.left)
+
+    # input pairs, each in its own well on its common source, ties at the ends and the centre
+    pairs = [("s1", "inp", "inn", "o1n", "o1p", 15, 0.15, 3, 10),
+             ("s2", "o1p", "o1n", "o2n", "o2p", 25, 0.13, 5, 4),
+             ("s3", "o2n", "o2p", "outp", "outn", 60, 0.13, 12, 2)]
+    y = row.top() + 6.0
+    for source, gate_a, gate_b, drain_a, drain_b, w, l, ng, count in pairs:
+        row = MosRow(sheet, "pmos", y)
+        row.tap(source)
+        row.add(10, l, 2, source, source, source, dummy=True)
+        order = interleave("a", "b", count)
+        for i, side in enumerate(order):
+            if i == len(order) // 2:
+                row.tap(source)
+            a = side == "a"
+            row.add(w, l, ng, drain_a if a else drain_b, gate_a if a else gate_b, source)
+        row.add(10, l, 2, source, source, source, dummy=True)
+        row.tap(source)
+        row.finish(right, even_tracks([source, drain_a, drain_b], 5.0), {gate_a: bus[0], gate_b: bus[1]}, spines)
+        row.well()
+        lower_left.append(row.left)
+        y = row.top() + 7.5
+
+    # xcf left of the pairs, bottom plate on vdd and top plate on bp, both plates reached above the last pair
+    side = 60.0
+    lanes = {"vdd": row.top() + 4.0, "bp": row.top() + 5.0}
+    cap_x = snap(min(lower_left) - 2.5 - side)
+    cap_y = lanes["vdd"] - side - 3.5
+    bottom_y, top_y = mim(sheet, side, cap_x, cap_y, cap_x + 6.0, cap_x + 12.0)
+    for net, x_drop, y_drop in (("vdd", cap_x + 6.0, bottom_y), ("bp", cap_x + 12.0, top_y)):
+        sheet.vwire(METAL1, x_drop, y_drop, lanes[net] + 0.3, 0.6)
+        via_fill(sheet, x_drop - 0.3, lanes[net] - 0.3, x_drop + 0.3, lanes[net] + 0.3)
+        sheet.hwire(METAL2, x_drop - 0.3, spines.reach(net), lanes[net], 0.6)
+        spines.join(net, lanes[net], 0.6)
+
+    # reference, sink bias, cmc device and the last unit of xmt3 under the tails, all in one well
+    well_bottom = y - 0.31
+    row = MosRow(sheet, "pmos", y)
+    row.tap("vdd")
+    row.add(5, 0.5, 1, "ib", "ib", "vdd")
+    row.add(50, 0.5, 10, "nb", "bp", "vdd")
+    row.add(50, 0.5, 10, "s3", "bp", "vdd")
+    row.tap("vdd")
+    row.add(40, 0.2, 4, "s3", "cmc", "vdd")
+    row.tap("vdd")
+    row.finish(right, even_tracks(["vdd", "ib", "s3", "nb"], 5.0), {"ib": bus[0], "bp": bus[1], "cmc": bus[2]},
+               spines)
+    y = row.top() + 5.0
+
+    left = right
+    for group, row in zip(groups, tail_rows):
+        row.y0 = y
+        row.finish(right, even_tracks(["vdd"] + sorted(set(group)), 5.0), {"bp": bus[0]}, spines)
+        left = min(left, row.left)
+        y = row.top() + 3.5
+    sheet.rect(NWELL, left - 0.5, well_bottom, right + 0.5, row.top() + 0.31)
+
+    spines.draw()
+    sheet.write()
+
+
+CELLS = {"tnet": draw_tnet, "cmfb": draw_cmfb, "core_amp": draw_core_amp}
+
 
 for draw in CELLS.values():
     draw()

@@ -1,4 +1,4 @@
-# generates doc/plots/layout_tnet.png and doc/plots/layout_cmfb.png from build/gds
+# generates doc/plots/layout_tnet.png, layout_cmfb.png and layout_core_amp.png from build/gds
 import os
 
 import pya
@@ -7,7 +7,7 @@ PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/li
 HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0), (8, 2), (5, 2), (31, 2), (28, 0), (111, 0)}
 
 os.makedirs("doc/plots", exist_ok=True)
-for name in ("tnet", "cmfb"):
+for name in ("tnet", "cmfb", "core_amp"):
     view = pya.LayoutView()
     view.load_layout(f"build/gds/{name}.gds", True)
     if os.path.exists(PROPERTIES):
