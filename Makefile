@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails clean
 
 all: test
 
@@ -57,6 +57,12 @@ injector-sweep: extract
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical --at code=1,2,3 --out build/injector_codes | tee build/injector_codes.log
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/injector_corners | tee build/injector_corners.log
 	$(PYTHON) doc/tabulate.py "Injector and bias block runs" "make injector-sweep" build/injector_codes.log build/injector_corners.log > doc/runs/injector_sweep.rst
+
+# the core tails' current per volt of supply, read from device terms that only the schematic has
+core-tails:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml core_block --schematic -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/core_block | tee build/core_block.log
+	$(PYTHON) doc/tabulate.py "Core amplifier block runs" "make core-tails" build/core_block.log > doc/runs/core_block.rst
 
 # the rated 2.4 ua input and the injector's third step, where the output swing is largest
 rated: extract

@@ -14,8 +14,9 @@ vinj vddi 0 {vdd}
 iref vdd iref 10u
 rref iref 0 1meg
 cref iref 0 0.5p
-xbias iref ibcore ibcmfb iblo ibbuf ib vdd 0 bias
+xbias iref ibcore ibcmfb iblo ibbuf ib ibsrv vdd 0 bias
 vcore vdd ibcore 0
+vsrv vdd ibsrv 0
 vcmfb vdd ibcmfb 0
 vlo vdd iblo 0
 vbuf vdd ibbuf 0

@@ -12,7 +12,7 @@ rlo los loc 50
 clo loc lo 10p
 
 * every node starts at 0 v and the supply and reference ramp from 0 in 1 us
-.tran 50p 4u 0 50p uic
+.tran 100p 8u 0 100p uic
 .control
 run
 wrdata startup.txt (v(xdut.outp)+v(xdut.outn))/2 v(xdut.xch.vg)-v(xdut.xch.tmid) v(ifp)-v(ifn)

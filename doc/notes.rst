@@ -343,6 +343,90 @@ extracted, nominal at the worst corner and in the worst of 20 samples at typical
      - 38.6 dB (slow)
      - 34.6 dB
 
+Start-up with the IF tone
+-------------------------
+
+settle_us now also covers the IF tone's amplitude within 1 dB of its final value, taken over each
+10 MHz period. Over the first cut's 4 us run the tone was still rising by 0.2 dB a period at the end,
+at slow and slow_cold too, so the measurement refused those runs. The tone follows the output
+common mode, which settles with the vcm filter and the CMFB loop over 3 to 4 us at slow_cold, and
+the servo plays no part: with the servo held from power-up the tone rose the same way (scratch
+run at typical, schematic). The start-up run now lasts 8 us at a 100 ps step, and reads 3.7, 4.2,
+4.5 and 2.6 us at typical, slow, slow_cold and fast_hot on the schematic (scratch runs of the same
+deck), against the specification's 5 us.
+
+Core amplifier revision
+-----------------------
+
+Every input pair now sits in its own n-well on its common source, which takes the body effect out
+of the supply path and leaves 0.35 V across the first tail at typical instead of 0.31 V. The tails
+went from L = 0.2 um to 0.5 um with a reference diode of the same density, and their common gate
+bp is fed from the diode through 85 kOhm and held to vdd by a 5.4 pF MIM. The bleed reference and
+bleeders went to L = 0.5 um. A0 is 68 at typical, 48 at fast_hot and 84 at slow_cold, the stage
+poles are 0.76 to 1.8 GHz, and the core draws 5.45 mA (core_block, schematic).
+
+The offset was taken apart by 40-sample runs with mismatch on one device group at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - First cut
+     - Revision
+   * - first-stage pair
+     - 2.59 mV (85 %)
+     - 0.88 mV (61 %)
+   * - first-stage bleeders
+     - 0.83 mV (9 %)
+     - 0.54 mV (22 %)
+   * - second-stage pair
+     - 0.59 mV (4 %)
+     - 0.38 mV (11 %)
+   * - first-stage loads
+     - 0.30 mV (1 %)
+     - 0.14 mV (1.5 %)
+   * - all groups
+     - 3.15 mV
+     - 0.87 mV
+
+The kit draws one length error (2 nm sigma) for each instance whatever its size, and that error
+dominated the pair's offset. The first pair is therefore ten separate 15/0.15 um units a side and
+the second four 25/0.13 um units, and the layout draws them as separate units. The IF offset went
+from 34.5 mV to 1.4 mV sigma, most of that from the dc servo.
+
+Failures on the way: low-voltage cascode tails cut the DC ripple to 4 to 9 %/V at typical, fast
+and fast_hot, but sat in triode with 0.04 to 0.11 V at slow and slow_cold and were not adopted. A
+50 um single-finger PMOS for the bleed reference gave 0.58 V of threshold and only 2 uA, so every
+device is split into fingers of 5 um or less. A bleed reference at L = 2 um over-drove the
+bleeders, the stage outputs fell to 0.18 V and A0 collapsed.
+
+The tails still move 16 to 40 %/V of supply at DC and 76 to 97 %/V up to 20 MHz (core_block),
+against the plan's 10 %/V. At DC this is their output conductance with about 0.35 V across them.
+Above about 1 MHz it is their gate-drain capacitance, which sees the quiet common-source node
+while the gate follows vdd through the MIM. Doubling the MIM gained about 0.3 dB in the worst
+mismatch sample. The row core_tail_ripple stays open.
+
+Layout
+------
+
+layout/draw.py draws tnet, cmfb and core_amp on the kit's PCells. The four T-network resistors are
+split into equal units in one row, A B C D B A A B D C B A between dummies on vss, so that every
+resistor is common-centroid. R1p and R1n sit at different distances from the centre, so a curved
+gradient can still unbalance them, and a two-row array would match better. The extracted R2 and R1
+read 1.1 % and 1.6 % above the schematic, because every extra unit adds two contact heads. The
+CMFB's sense pair is A B B A between dummies and its 425 kOhm filter resistor is ten units. The
+core's pairs are A B B A between dummies, each pair in its own well, the loads D A B B A D and the
+first and second stage bleeders A B B A. The tails are 50 units of ten 5 um fingers in one well.
+
+Magic writes every finger as its own transistor, about 640 in the core against 55 in the
+schematic, and a conversion run on that netlist had not finished after 24 minutes, against 4.6
+minutes on the schematic. layout/merge_fingers.py writes the tail fingers, which share every
+terminal, as one device each, and the channel simulates that netlist (7.2 minutes). The pairs'
+and bleeders' fingers are kept apart, so each keeps its own mismatch draw. The core's own row
+first also held the open-loop output common mode with cmc fixed within 75 mV of vdd/4, which the
+schematic already missed at fast (74.5 mV, 77.1 mV extracted). That figure has no requirement,
+because the CMFB closes around it, so the row holds A0 alone.
+
 Simulator checks
 ----------------
 

@@ -27,20 +27,22 @@ Portable NIR Spectroscopy Instruments", section III).
  LO 90 MHz --C--50R-- lo --> lo_driver --> vg (both M1 gates), senses tmid
  IREF 10 uA --------- iref -> bias --> 10 uA to every block
  RF clock --50R---- rfclk -> injector --> inp, with an identical idle output on inn
+ outp/outn --> dc_servo --> sinks the photodiode's dc from inp, matched branch on inn
 ```
 
 | Cell | Ports | Function |
 |---|---|---|
-| core_amp | inp inn outp outn cmc ib vdd vss | three PMOS-input differential stages with rppd loads and NMOS bleed sinks |
-| cmfb | outp outn cmc vcm ib vdd vss | holds the output common mode at vdd/4 from a low-passed rhigh divider |
-| tnet | in out vg s vss | R2 and R1 (rhigh), M1 (6/0.5 um), MIM across R1 |
+| core_amp | inp inn outp outn cmc ib vdd vss | three PMOS-input differential stages with rppd loads and NMOS bleed sinks, each pair in its own well (drawn) |
+| cmfb | outp outn cmc vcm ib vdd vss | holds the output common mode at vdd/4 from a low-passed rhigh divider (drawn) |
+| tnet | inp outn inn outp vg s vss | both halves: R2 and R1 (rhigh), M1 (6/0.5 um), MIM across R1 (drawn) |
 | lo_driver | lo tmid vg ib vdd vss | limiter on a constant-gm bias, level shift from a replica of M1 that follows tmid |
 | if_buffer | inp inn outp outn ib vdd vss | Sallen-Key low-pass and PMOS source followers |
 | injector | out outd rfclk en a0 a1 ib vdd vss | test-mode current of 1/8, 2/8 or 3/8 of IREF chopped by the RF clock |
-| bias | iref ibcore ibcmfb iblo ibbuf ibinj vdd vss | cascoded NMOS mirror of the 10 uA reference |
+| dc_servo | outp outn inp inn hold ib vdd vss | integrator on the core outputs steering self-cascoded sinks on inp and inn, with 4 uA pedestals; hold freezes it |
+| bias | iref ibcore ibcmfb iblo ibbuf ibinj ibsrv vdd vss | cascoded NMOS mirror of the 10 uA reference |
 
 The top cell is `susfmtia inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd vss` in
-cells/susfmtia.spice. The injector code is a1 a0 = 01, 10, 11 for 1.25, 2.5 and 3.75 uA peak,
+cells/susfmtia.spice, where hold is test_en. The injector code is a1 a0 = 01, 10, 11 for 1.25, 2.5 and 3.75 uA peak,
 with test_en asserted.
 
 ## Test mode
@@ -56,7 +58,9 @@ gain without light. It mirrors IREF and is chopped by the tester's RF clock on r
 | 1 | 1 | 0 | 2.5 uA | 1.6 uA |
 | 1 | 1 | 1 | 3.75 uA | 2.4 uA |
 
-The test-mode gain is referred to the fundamental of the injector's measured current. The
+The test-mode gain is referred to the fundamental of the injector's measured current. test_en
+also holds the dc servo, so the injector's DC flows through the T-networks and each step settles
+at the core loop's speed. The
 sequencer that will drive these pins is not built yet. It must hold test_en low from power-up by
 an asynchronous reset that needs no clock, since no test clock runs in normal use, and it must
 hold each of its three steps for a fixed number of test-clock cycles, at least 1 us at 50 MHz,
@@ -64,33 +68,48 @@ so that every step covers settling and several IF periods.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `.ci/run`
-on a clean clone of commit 2261b7b (`signoff run signoff/susfmtia.toml`, verdict SIGNOFF OPEN).
-The worst corner is named; the corners are those of signoff/corners.toml.
+The core amplifier, its CMFB and both T-networks are drawn (layout/draw.py) and every channel row
+runs on their extracted netlists, the rest on the schematic. The extracted figures come from one
+run of `make signoff` on commit 876de72 (`signoff run signoff/susfmtia.toml`); the schematic
+figures beside them come from `signoff sim ... --schematic` of the same benches on the same
+commit. The start-up bench was lengthened to 8 us after that run, and its schematic figure comes
+from scratch runs of the new deck. The worst corner is named; the corners are those of
+signoff/corners.toml.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| conversion gain, typical | 4 kOhm min | 10.03 kOhm | typical | met |
-| conversion gain, every corner | 4 kOhm min | 5.39 kOhm | fast_hot | met |
-| core loop phase margin, both LO extremes | 50 deg min | 74.7 deg | slow_cold, trough | met |
-| common-mode loop phase margin | 50 deg min | 82.9 deg | fast | met |
-| start-up after a 1 us supply ramp | 5 us max | 2.37 us | slow_cold | met |
-| gate headroom below vdd | 0 mV min | 262 mV | slow | met |
-| triode margin | 0 mV min | 27 mV | slow_cold | met |
-| supply rejection, DC to 20 MHz | 34 dB min | 9.7 dB | slow | open |
-| supply rejection, 20 mismatch samples | 34 dB min | 12.8 dB | sample 13 | open |
-| test-mode gain error | 10% max | 1.6% | slow_cold | met |
-| input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.63 pA/rtHz | typical, crest | met (stretch 5 met) |
-| supply current, test mode off | 12 mA max | 6.40 mA | typical | met |
-| IF output offset, untrimmed | reported | 34.5 mV sigma | 20 samples | reported |
-| IIP3, model agreement, sequencer, flow | | not built yet | | open |
+| Row | Limit | Extracted core | Schematic | Where (extracted) | Status |
+|---|---|---|---|---|---|
+| conversion gain, typical | 4 kOhm min | 10.64 kOhm | 10.32 kOhm | typical | met |
+| conversion gain, every corner | 4 kOhm min | 5.76 kOhm | 5.56 kOhm | fast_hot | met |
+| core loop phase margin, both LO extremes | 50 deg min | 62.9 deg | 73.4 deg | slow_cold, trough | met |
+| common-mode loop phase margin | 50 deg min | 77.6 deg | | fast | met |
+| start-up, CM, LO swing and IF tone within 1 dB | 5 us max | see below | 4.5 us | slow_cold | met on the schematic |
+| gate headroom below vdd | 0 mV min | 257 mV | | slow | met |
+| triode margin | 0 mV min | 38 mV | | slow_cold | met |
+| supply rejection, DC to 20 MHz | 34 dB min | 36.6 dB | 36.7 dB | slow_cold | met |
+| supply rejection, 20 mismatch samples | 34 dB min | 36.6 dB | 36.1 dB | typical, sample 6 | met |
+| test-mode gain error | 10% max | 1.65% | | fast | met |
+| input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.88 pA/rtHz | | typical, crest | met (stretch 5 met) |
+| supply current, test mode off | 12 mA max | 6.98 mA | | typical | met |
+| IF output offset, untrimmed | reported | 1.4 mV sigma | | 20 samples | reported |
+| IIP3, model agreement, sequencer, flow | | not built yet | | | open |
 
-The conversion gain is 10.03, 10.65, 7.90, 13.56 and 5.39 kOhm at typical, slow, fast,
-slow_cold and fast_hot. Supply rejection holds in the dark (below -60 dB) but not with
-photocurrent, because the LO driver's gate drive follows the supply; the attempts and the path
-found are in doc/notes.rst. The project's own rows (held gate-drive extremes against the running
-swing, 2.4% worst, and gate ripple, 0.54 V/V at fast_hot against 0.02 V/V) are in
-signoff/susfmtia.toml. Block runs outside CI are recorded in doc/runs.
+The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
+slow, fast, slow_cold and fast_hot. The IF output offset is the differential DC at ifp and ifn in
+the dark, with no trim: the dc servo holds the core outputs within its own offset, so what remains
+is mostly the IF buffer's offset. The conversion bench also prints the DC at the IF output with
+the photodiode's DC present (if_dc_mv, 0.46 mV at typical at 1.6 uA, extracted), and `make rated`
+prints it at the rated 2.4 uA. Note that the extracted mismatch figure keeps one mismatch draw for
+each drawn finger of the input pairs, against one for each unit in the schematic, so it reads
+lower offsets than the schematic.
+
+Own rows (signoff/susfmtia.toml), extracted: the dc servo's loop margin 71.2 deg (slow_cold,
+crest) with crossovers of 33 to 130 kHz, its start-up 14.8 us to 1 % (fast_hot, limit 50 us), its
+integrator's saturation margin 28.4 mV at fast_hot and 111.7 mV in the worst of 20 samples (limit
+20 mV), held gate-drive extremes within 2.0 % of the running swing. The gate ripple reads
+0.55 V/V at fast_hot against 0.02 V/V and stays open, and so does the core tails' supply
+sensitivity (76 to 97 %/V up to 20 MHz against 10 %/V, `make core-tails`). The drawn blocks pass
+DRC and LVS in their own configurations: core_amp (A0 50.7 to 83.3, 24,290 um2), cmfb
+(3,437 um2) and tnet (1,437 um2). Block runs outside CI are recorded in doc/runs.
 
 ## Use
 
@@ -103,13 +122,17 @@ which `make test` prints.
     make test    # the measurement code's tests, then signoff run on every configuration
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
-`make ifbuf-sweep`, `make injector-sweep`, `make rated` (the rated 2.4 uA input and the
-injector's third step) and `make crossings` (ss, 70 C, bcs, 1.14 V and ff, 0 C, wcs, 1.26 V).
+`make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
+input and the injector's third step) and `make crossings` (ss, 70 C, bcs, 1.14 V and ff, 0 C,
+wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
+writes the core's extraction with its tail fingers merged, which the channel simulates, and
+`make plots` draws doc/plots/layout_*.png from the built GDS.
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the hierarchy susfmtia.spice |
 | benches/ | ngspice decks, the shared bench fixture and the measurement script |
-| signoff/ | the configuration, the locked limits and corners, the pending list |
+| layout/ | the layout script, the plot script and the finger merge of the core's extraction |
+| signoff/ | the configurations, the locked limits and corners, the pending list |
 | doc/ | design notes, design review, recorded block runs |
-| tests/ | tests of the measurement code and their cases |
+| tests/ | tests of the measurement and merge code, their cases, and the planted faults |
