@@ -30,7 +30,7 @@ xrcr vcr vss vss rhigh w=0.5u l=70u                      ; 200 kohm, vcr near od
 * steering pair
 * Each side has its own 4 ua tail and the degeneration sits between the sources. With light
 * the pair is unbalanced, and a shared tail would split its supply ripple unequally.
-xmctailp csp ib vdd vdd sg13_lv_pmos w=8u l=8u               ; long for output resistance
+xmctailp csp ib vdd vdd sg13_lv_pmos w=8u l=8u             ; 4 ua, long for output resistance
 xmctailn csn ib vdd vdd sg13_lv_pmos w=8u l=8u
 xrd csp csn vss rhigh w=0.5u l=7u                        ; 20 kohm, 8 ua of steering over about 0.25 v
 xmcp dgp vcr csp csp sg13_lv_pmos w=8u l=1u              ; own wells
@@ -45,6 +45,8 @@ xrfp dgp sgp vss rhigh w=0.5u l=35u                      ; 100 kohm and 0.8 pf k
 xrfn dgn sgn vss rhigh w=0.5u l=35u
 xcfp sgp vss cap_cmim w=23u l=23u
 xcfn sgn vss cap_cmim w=23u l=23u
+
+* sinks
 * The sinks are self-cascoded, because with light they carry unequal currents and the inputs
 * follow vdd/4 below 0.3 mhz, so unequal output conductances turn supply ripple into signal.
 xmsp spx sgp vss vss sg13_lv_nmos w=8u l=8u              ; long, low gm for noise

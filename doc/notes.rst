@@ -392,7 +392,8 @@ The offset was taken apart by 40-sample runs with mismatch on one device group a
 The kit draws one length error (2 nm sigma) for each instance whatever its size, and that error
 dominated the pair's offset. The first pair is therefore ten separate 15/0.15 um units a side and
 the second four 25/0.13 um units, and the layout draws them as separate units. The IF offset went
-from 34.5 mV to 1.4 mV sigma, most of that from the dc servo.
+from 34.5 mV to 1.11 mV sigma (extracted core, `make signoff` on commit 876de72), most of that
+from the dc servo.
 
 Failures on the way: low-voltage cascode tails cut the DC ripple to 4 to 9 %/V at typical, fast
 and fast_hot, but sat in triode with 0.04 to 0.11 V at slow and slow_cold and were not adopted. A

@@ -90,7 +90,7 @@ signoff/corners.toml.
 | test-mode gain error | 10% max | 1.65% | | fast | met |
 | input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.88 pA/rtHz | | typical, crest | met (stretch 5 met) |
 | supply current, test mode off | 12 mA max | 6.98 mA | | typical | met |
-| IF output offset, untrimmed | reported | 1.4 mV sigma | | 20 samples | reported |
+| IF output offset, untrimmed | reported | 1.11 mV sigma | | 20 samples | reported |
 | IIP3, model agreement, sequencer, flow | | not built yet | | | open |
 
 The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
