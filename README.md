@@ -60,11 +60,10 @@ gain without light. It mirrors IREF and is chopped by the tester's RF clock on r
 
 The test-mode gain is referred to the fundamental of the injector's measured current. test_en
 also holds the dc servo, so the injector's DC flows through the T-networks and each step settles
-at the core loop's speed. The
-sequencer that will drive these pins is not built yet. It must hold test_en low from power-up by
-an asynchronous reset that needs no clock, since no test clock runs in normal use, and it must
-hold each of its three steps for a fixed number of test-clock cycles, at least 1 us at 50 MHz,
-so that every step covers settling and several IF periods.
+at the core loop's speed. The sequencer that will drive these pins is not built yet. It must
+hold test_en low from power-up by an asynchronous reset that needs no clock, since no test clock
+runs in normal use, and it must hold each of its three steps for a fixed number of test-clock
+cycles, at least 1 us at 50 MHz, so that every step covers settling and several IF periods.
 
 ## Results
 
@@ -95,8 +94,8 @@ signoff/corners.toml.
 
 The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
 slow, fast, slow_cold and fast_hot. The IF output offset is the differential DC at ifp and ifn in
-the dark, with no trim: the dc servo holds the core outputs within its own offset, so what remains
-is mostly the IF buffer's offset. The conversion bench also prints the DC at the IF output with
+the dark, with no trim. The dc servo holds the core outputs near its own offset, which is why the
+figure is far below the first cut's 34.5 mV. The conversion bench also prints the DC at the IF output with
 the photodiode's DC present (if_dc_mv, 0.46 mV at typical at 1.6 uA, extracted), and `make rated`
 prints it at the rated 2.4 uA. Note that the extracted mismatch figure keeps one mismatch draw for
 each drawn finger of the input pairs, against one for each unit in the schematic, so it reads
