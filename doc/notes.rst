@@ -353,7 +353,8 @@ common mode, which settles with the vcm filter and the CMFB loop over 3 to 4 us 
 the servo plays no part: with the servo held from power-up the tone rose the same way (scratch
 run at typical, schematic). The start-up run now lasts 8 us at a 100 ps step, and reads 3.7, 4.2,
 4.5 and 2.6 us at typical, slow, slow_cold and fast_hot on the schematic (scratch runs of the same
-deck), against the specification's 5 us.
+deck), against the specification's 5 us. On the extracted core the CI run of commit 3d67736 read
+3.5, 4.0, 2.7, 4.3 and 2.4 us at typical, slow, fast, slow_cold and fast_hot.
 
 Core amplifier revision
 -----------------------

@@ -69,11 +69,12 @@ cycles, at least 1 us at 50 MHz, so that every step covers settling and several 
 
 The core amplifier, its CMFB and both T-networks are drawn (layout/draw.py) and every channel row
 runs on their extracted netlists, the rest on the schematic. The extracted figures come from one
-run of `make signoff` on commit 876de72 (`signoff run signoff/susfmtia.toml`); the schematic
-figures beside them come from `signoff sim ... --schematic` of the same benches on the same
-commit. The start-up bench was lengthened to 8 us after that run, and its schematic figure comes
-from scratch runs of the new deck. The worst corner is named; the corners are those of
-signoff/corners.toml.
+run of `.ci/run` on a clean clone of commit 3d67736 (61.5 minutes on 8 cores), where the
+testmode run at fast stopped at the bench's default 30-minute limit, which has since been raised
+to 60 minutes. Its fast figure comes from the same deck run alone, and the other figures match an
+earlier `make signoff` on commit 876de72. The schematic figures beside them come from
+`signoff sim ... --schematic` of the same benches on commit 876de72, the start-up's from scratch
+runs of the 8 us deck. The worst corner is named; the corners are those of signoff/corners.toml.
 
 | Row | Limit | Extracted core | Schematic | Where (extracted) | Status |
 |---|---|---|---|---|---|
@@ -81,7 +82,7 @@ signoff/corners.toml.
 | conversion gain, every corner | 4 kOhm min | 5.76 kOhm | 5.56 kOhm | fast_hot | met |
 | core loop phase margin, both LO extremes | 50 deg min | 62.9 deg | 73.4 deg | slow_cold, trough | met |
 | common-mode loop phase margin | 50 deg min | 77.6 deg | | fast | met |
-| start-up, CM, LO swing and IF tone within 1 dB | 5 us max | see below | 4.5 us | slow_cold | met on the schematic |
+| start-up, CM, LO swing and IF tone within 1 dB | 5 us max | 4.3 us | 4.5 us | slow_cold | met |
 | gate headroom below vdd | 0 mV min | 257 mV | | slow | met |
 | triode margin | 0 mV min | 38 mV | | slow_cold | met |
 | supply rejection, DC to 20 MHz | 34 dB min | 36.6 dB | 36.7 dB | slow_cold | met |
