@@ -71,8 +71,8 @@ The core amplifier, its CMFB and both T-networks are drawn (layout/draw.py) and 
 runs on their extracted netlists, the rest on the schematic. The extracted figures come from one
 run of `.ci/run` on a clean clone of commit 3d67736 (61.5 minutes on 8 cores), where the
 testmode run at fast stopped at the bench's default 30-minute limit, which has since been raised
-to 90 minutes. Its fast figure comes from the same deck run alone, and the other figures match an
-earlier `make signoff` on commit 876de72. The schematic figures beside them come from
+to 90 minutes. Its fast figure (1.65 %) comes from an earlier `make signoff` on commit 876de72,
+whose other figures match the clean-clone run. The schematic figures beside them come from
 `signoff sim ... --schematic` of the same benches on commit 876de72, the start-up's from scratch
 runs of the 8 us deck. The worst corner is named; the corners are those of signoff/corners.toml.
 
