@@ -234,7 +234,7 @@ steers 8 uA between two self-cascoded sinks on inp and inn, and two 4 uA pedesta
 back to each input what its sink takes at rest, so no servo current flows through the
 T-networks in the dark. The sink gates are filtered at about 2 MHz to keep the mirror noise off
 the inputs. The loop crosses over at 34 to 132 kHz with 71 deg or more of margin at every
-corner and both LO extremes (servo_loop, schematic, commit of the servo's own rows).
+corner and both LO extremes (servo_loop on the schematic core at commit aad1c03; the extracted run of commit 3d67736 reads 71.2 deg and 33 to 130 kHz).
 
 The servo's own first cut had one 8 uA tail under the steering pair and plain long sinks. It read
 35.4 dB at typical and 17.9 dB at slow_cold, worst with light at the crest near 0.2 MHz, above
