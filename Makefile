@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone clean
 
 all: test
 
@@ -78,6 +78,16 @@ crossings:
 	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim benches/crossings.toml loop servo_loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
 	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > doc/runs/crossings.rst
+
+# the model's committed default parameters, from the block runs at typical
+model-params: extract
+	$(SIGNOFF) sim signoff/susfmtia.toml model_params --corner typical --out build/model_params_run
+	cp build/model_params.svh model/model_params.svh
+
+# the model's two-tone test at typical, for the datasheet
+two-tone: extract
+	$(SIGNOFF) sim signoff/susfmtia.toml iip3 --corner typical --out build/two_tone | tee build/two_tone.log
+	$(PYTHON) doc/plot_two_tone.py build/two_tone/spec/iip3/typical/command.log doc/plots/two_tone.png
 
 clean:
 	rm -rf build
