@@ -332,6 +332,18 @@ def model_rejection(work, include, simulator="verilator"):
     return -20 * math.log10(worst)
 
 
+def model_noise(work, include):
+    """RMS of the model's IF output in the dark with its input noise on (fixed seed), 300 to 600 ns."""
+    program = build("conversion_tb.sv", "conversion_tb", work, include, "verilator", {"NOISE": 1})
+    folder = execute(program, os.path.join(work, "noise"), {"I_RF": 1e-15})
+    time, output = measure.read(os.path.join(folder, "model_if.txt"))
+    grid, samples = measure.window(time, output, 10e6, 300e-9, 3)
+    rms = float(numpy.std(samples))
+    if not rms > 0:
+        raise BenchError("the model's output shows no noise")
+    return rms
+
+
 def gain_error_db(model, transistor):
     """Magnitude of the difference in dB between the model's and the transistors' conversion gain."""
     if not (model > 0 and transistor > 0):
@@ -477,6 +489,7 @@ def main(argv=None):
             print(f"model_rejection_db = {model_rejection(work, include):.4g}")
             print(f"psrr_rejection_db = {transistor_rejection(work):.4g}")
             print(f"model_noise_pa_rthz = {found['I_NOISE'] * 1e12:.4g}")
+            print(f"model_if_noise_uv = {model_noise(work, include) * 1e6:.4g}")
             print(f"gain_error_db = {gain_error_db(icarus, transistor):.4g}")
             return 0
 

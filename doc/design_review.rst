@@ -48,7 +48,8 @@ Findings on the plan
      - serious
      - VA is the 90 MHz Fourier amplitude of V(vg) - V(tmid), VA_peak is half its peak-to-peak.
      - lo_sweep block run (``make lo-sweep``) at 0.2, 0.4 and 0.6 V peak and at every corner,
-       printing both. The model bench is not built yet.
+       printing both. The model takes VA as the 90 MHz Fourier amplitude from its own lo_drive
+       block run at each corner (model and iip3 benches).
    * - 5
      - The injector's capacitance on inp alone sets the supply rejection.
      - serious
@@ -111,26 +112,31 @@ Second set of cases
      - The test-mode error is printed as a magnitude. The model's error will be printed the same
        way.
      - testmode at every corner. The unit tests of the measurement code check a gain 30% low and
-       30% high. The model bench is not built yet.
+       30% high. The model bench prints gain_error_db as a magnitude, and its tests check a model
+       gain 1.5 dB low and 1.5 dB high.
    * - 4
      - test_en can power up high with no test clock, adding 3.75 uA DC to the photocurrent.
      - serious
      - The sequencer must have an asynchronous reset asserted at power-up that forces test_en
        low without a clock. Its reset test runs with the test clock stopped.
-     - Not built yet (pending key ``sequencer``).
+     - sequencer bench: the reset test in Icarus with the test clock stopped (sequencer_reset), and
+       reset in every state in the self-checking bench (sequencer_bench).
    * - 5
      - The amplitude code between sequencer and injector has two natural readings.
      - serious
      - Code table: a1 a0 = 01, 10, 11 give 1.25, 2.5 and 3.75 uA, 00 gives none, en gates all.
      - injector_dc block run at each code (``make injector-sweep``) on transistors. The sequencer
-       is not built yet.
+       issues 01, 10 and 11 in turn, and its bench checks the model's IF amplitude in each step
+       against its code (1:2:3 within 5 %). The testmode bench takes the codes from the sequencer
+       through d_cosim at every corner.
    * - 6
      - The length of each test step is undefined, so a step can be too short to measure.
      - minor
      - Each step must last a fixed number of test-clock cycles, long enough at 50 MHz for
        settling plus several IF periods (at least 1 us), given in the datasheet and checked in
        the sequencer's bench.
-     - Not built yet (pending key ``sequencer``).
+     - The sequencer holds each step 50 test-clock cycles (1 us at 50 MHz). Its bench counts the
+       cycles of each step, and the datasheet gives the timing.
 
 Findings on the first cut and the revised plan
 ----------------------------------------------
@@ -222,9 +228,10 @@ circuit was drawn. Findings 10 to 14 come from the first cut, 15 to 19 from the 
      - Without the servo in the model, the model's supply rejection at 2.4 uA is far below the
        transistors'.
      - minor
-     - The model takes the servo's range, crossover, offset and sink conductance from a dc_servo
-       block run and holds it in test mode.
-     - Not built yet (pending key ``model``).
+     - The model takes the servo's range, steering gain, integrator gain and capacitance, offset,
+       sink conductance and supply coefficient from dc_servo block runs, and holds it in test mode.
+     - The model bench prints the model's supply rejection (dark and at 2.4 uA, gate drive held at
+       each extreme) beside the transistors' psrr figure at every corner.
 
 The tnet cell holds both halves of the T-network, so that their resistors can be interdigitated
 in one array. Its nets and devices are those of the plan, so the change was not reviewed again.

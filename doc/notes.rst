@@ -429,6 +429,66 @@ first also held the open-loop output common mode with cmc fixed within 75 mV of 
 schematic already missed at fast (74.5 mV, 77.1 mV extracted). That figure has no requirement,
 because the CMFB closes around it, so the row holds A0 alone.
 
+Real-number model
+-----------------
+
+model/susfmtia_model.sv is the differential half circuit of the channel at a 1 ps step. The bench's
+photodiode (2 pF behind 50 Ohm) drives the input node, which carries the core's and the servo's
+input capacitance and the servo's sink conductance. R2 joins it to the T node, which has its own
+capacitance and the triode shunt g(t) = G0 + BETA VA cos(w_LO t) to tmid, and R1 with C1 across it
+returns to the core output. The core is A0 (1 + A1 s + A2 s^2) / (1 + B1 s + ... + B5 s^5) with a
+tanh limit VL at its output, the IF buffer a second-order low-pass with its own limit. The servo
+integrates the differential output against its offset, steers its sink current through a tanh of
+range I_RANGE, and stops while test_en is high. Supply ripple enters by the gate drive (K_GATE,
+V/V) and by the servo's differential sink current (K_SERVO, per ampere and volt). The core's pair
+wells and tails are mismatch paths and are not in the model, so its supply rejection is that of the
+nominal channel. The injector is the specification's unit times the code, chopped by rfclk.
+
+Each figure comes from a block run at the corner (benches/model/, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so the core, CMFB and T-networks are their extracted netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Parameters
+   * - lo_drive (transient, bench LO, both T-networks as load)
+     - VA, the mean, trough and crest of V(vg) - V(tmid)
+   * - lo_ripple (AC on vdd, LO held at each extreme)
+     - K_GATE, the worst gate-drive ripple up to 20 MHz
+   * - tnet_z (open-circuit impedances at the trough, mean and crest)
+     - R1, R2, C1, C_T, the shunt conductance at each level
+   * - core_open (AC and DC sweep, T-networks, CMFB and IF buffer as load)
+     - A0, A1, A2, B1 to B5, VL, the core's input capacitance
+   * - core_noise (.noise, loop closed, gate at its mean)
+     - I_NOISE at 100 MHz
+   * - ifbuf (AC and DC sweep into the samplers)
+     - GBUF, FBUF, QBUF, VLBUF
+   * - servo, servo_supply (DC sweeps, AC)
+     - G_STEER, I_RANGE, GM_INT, C_INT, G_SINK, V_OS, sink capacitance, K_SERVO
+
+G0 and BETA are taken from the gate drive's own waveform passed through the conductance measured at
+its trough, mean and crest. The first model took G0 at the mean gate voltage and read 11.37 kOhm at
+typical against 10.64 kOhm on the transistors (0.58 dB). The drive is nearly square (VA is 1.22
+times its half swing), so it spends its time near the extremes and the mean conductance is 5 %
+above the conductance at the mean voltage. A probe of the conversion deck (scratch run, not kept)
+read VA 97.01 mV and a mean of 460.8 mV, against 97.03 mV and 459.4 mV from the block run, and
+the same 100 MHz output at the core within 0.5 %, while the 10 MHz product at the core output was
+6.8 % above the transistors'. With G0 from the waveform the model read 11.14 kOhm. The core's gain
+falls from 67.7 at DC to 61 at 100 MHz through a doublet near 55 MHz, which a four-pole fit missed
+by 5.6 % at 100 MHz; the fit with two zeros and five poles is within 3.5 % up to |A| = 0.1 and
+1.3 % at 100 MHz, and the model then read 10.95 kOhm (0.25 dB).
+
+The servo's integrator starts at the current that nulls the photodiode's DC, because a model run
+from zero would need tens of microseconds. The slow settling of the rest of the servo's offset
+still leaked into the two-tone DFT as a floor near 1 uV, falling with frequency, which hid IM3
+below 1 uA a tone. The two-tone figures are therefore taken by one least-squares fit of all the
+tones with a quadratic baseline.
+
+Verilator rounds $realtime to the time unit inside an expression ($realtime * 1e-9 read 1e-9 at
+1.5 ns), so the testbenches count their own 1 ps steps. With that, Icarus and Verilator give the
+same conversion gain to the last digit.
+
 Simulator checks
 ----------------
 

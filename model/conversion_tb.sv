@@ -2,6 +2,7 @@
 
 module conversion_tb;
   parameter real STOP_NS = 610.0;
+  parameter integer NOISE = 0;
 
   `include "model_params.svh"
 
@@ -12,7 +13,7 @@ module conversion_tb;
   logic rfclk = 1'b0, test_en = 1'b0, amp0 = 1'b0, amp1 = 1'b0;
   integer file;
 
-  susfmtia_model dut (.ipd(ipd), .vdd(supply), .rfclk(rfclk), .test_en(test_en), .amp0(amp0), .amp1(amp1), .vif(vif));
+  susfmtia_model #(.NOISE(NOISE)) dut (.ipd(ipd), .vdd(supply), .rfclk(rfclk), .test_en(test_en), .amp0(amp0), .amp1(amp1), .vif(vif));
 
   // 100 mhz tone with equal dc
   // time is counted in steps, because Verilator rounds $realtime inside an expression
