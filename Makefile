@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails curves clean
 
 all: test
 
@@ -78,6 +78,21 @@ crossings:
 	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim benches/crossings.toml loop servo_loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
 	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > doc/runs/crossings.rst
+
+# the datasheet's curves, from runs of the channel with the core, cmfb and tnet extracted; outside CI,
+# so matplotlib is installed here alone, with pip as .ci/run installs pytest
+CURVES := build/curves
+ALL_CORNERS := typical,slow,fast,slow_cold,fast_hot
+curves: extract
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	mkdir -p $(CURVES)
+	git describe --always --dirty > $(CURVES)/commit
+	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j 2 --corner $(ALL_CORNERS) --out $(CURVES)/conversion | tee $(CURVES)/conversion.log
+	$(SIGNOFF) sim signoff/susfmtia.toml loop -j 2 --corner $(ALL_CORNERS) --at lo_extreme=-1,1 --out $(CURVES)/loop | tee $(CURVES)/loop.log
+	$(SIGNOFF) sim signoff/susfmtia.toml psrr -j 2 --corner $(ALL_CORNERS) --samples 0 --out $(CURVES)/psrr_corners | tee $(CURVES)/psrr_corners.log
+	$(SIGNOFF) sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20 --out $(CURVES)/psrr_mismatch | tee $(CURVES)/psrr_mismatch.log
+	$(SIGNOFF) sim signoff/susfmtia.toml noise -j 2 --corner typical --at lo_extreme=-1,1 --out $(CURVES)/noise | tee $(CURVES)/noise.log
+	$(PYTHON) doc/plot_curves.py $(CURVES) doc/plots
 
 clean:
 	rm -rf build

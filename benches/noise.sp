@@ -44,5 +44,11 @@ let input_pa_rthz = 1e12 * inoise_spectrum
 let output_nv_rthz = 1e9 * onoise_spectrum
 echo "input_pa_rthz = $&input_pa_rthz"
 echo "output_nv_rthz = $&output_nv_rthz"
+
+* spectrum at the same held drive, for the datasheet
+noise v(xdut.outp, xdut.outn) ipd dec 20 100k 1g
+* a swept run leaves its integrated plot current, so step back to the spectrum
+setplot previous
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end
