@@ -1,0 +1,429 @@
+susfmtia
+========
+
+susfmtia is a frequency-mixing transimpedance front end for a frequency-domain near-infrared
+spectroscopy channel, built on IHP SG13G2 with sg13_lv devices and run from one 1.2 V supply. An
+avalanche photodiode delivers a photocurrent modulated at 100 MHz. The front end mixes it with a
+90 MHz local oscillator (LO) inside the feedback network of a fully differential transimpedance
+amplifier, and delivers the 10 MHz difference tone as a differential voltage to a 2 pF ADC sampler
+on each output. Mixing in the feedback network needs no separate mixer stage between the
+amplifier and the sampler.
+
+Principle of operation
+----------------------
+
+The core amplifier is closed by two T-networks, one for each side. Each T-network is R2 from the
+input to an inner node t and R1 from t to the opposite output, with an NMOS device M1 in deep
+triode from t to a common node tmid. The LO driver swings the gates of both M1 devices together,
+so the conductance gds1(t) = beta (V(vg) - V(tmid) - VTH) follows the LO. The feedback resistance
+seen by the input current is
+
+    R_F(t) = R2 + R1 (1 + gds1(t) R2)
+
+and its part at the LO frequency is R1 R2 beta VA cos(wLO t), where VA is the 90 MHz amplitude of
+V(vg) - V(tmid). The photocurrent at 100 MHz times this part gives an output at 10 MHz and at
+190 MHz, and the difference tone has the conversion factor
+
+    k1 = 1/2 R1 R2 beta VA
+
+as derived by Yun, Sthalekar and Joyner ("CMOS Integrated Avalanche Photodiodes and
+Frequency-Mixing Optical Sensor Front End for Portable NIR Spectroscopy Instruments", section III).
+R1 is 15 kOhm, R2 is 7 kOhm and M1 is 6/0.5 um (beta about 4.4 mA/V2). VA is set by the LO
+driver and is about 100 mV at typical. A 0.3 pF MIM capacitor across each R1 lowers the feedback
+impedance at 100 MHz, where the 2 pF photodiode shunts the input, while R1 still sets k1 at the
+IF. The IF buffer, a unity-gain Sallen-Key low-pass with a pole pair near 29 MHz, removes the RF,
+LO and sum products ahead of the sampler.
+
+The LO driver's limiter runs from a constant-gm bias built on the same rhigh resistors as the
+T-network, so VA moves against beta R over the corners and partly cancels the spread of k1. A
+replica of M1 in the LO driver follows tmid, so the gate drive is referred to the triode
+device's own source.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - View in the results
+   * - core_amp
+     - Three PMOS-input differential stages with rppd loads and NMOS bleed sinks, each input pair
+       in its own n-well
+     - extracted
+   * - cmfb
+     - Holds the output common mode at vdd/4 from a low-passed rhigh divider
+     - extracted
+   * - tnet
+     - Both T-networks (R2, R1, M1 and the MIM across R1), interdigitated in one cell
+     - extracted
+   * - lo_driver
+     - Limiter on a constant-gm bias, level shift from a replica of M1 that follows tmid
+     - schematic
+   * - if_buffer
+     - Sallen-Key low-pass and PMOS source followers into the samplers
+     - schematic
+   * - injector
+     - Production-test current of 1/8, 2/8 or 3/8 of the reference, chopped by the RF clock, with
+       an identical idle output on inn
+     - schematic
+   * - dc_servo
+     - Integrator on the core outputs that sinks the photodiode's DC from the inputs
+     - schematic
+   * - bias
+     - Cascoded NMOS mirror that hands a copy of the 10 uA reference to every block
+     - schematic
+
+Pins
+----
+
+The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - inp
+     - input
+     - analog current, near vdd/4
+     - Photodiode anode through 50 Ohm
+   * - inn
+     - input
+     - analog current, near vdd/4
+     - Matched 2 pF dummy through 50 Ohm, so both inputs see the same source
+   * - lo
+     - input
+     - 0.2 to 0.6 V peak at 90 MHz, AC-coupled, biased on chip at 5/8 vdd through 90 kOhm
+     - Local oscillator
+   * - iref
+     - input
+     - 10 uA into the pin, which sits near 0.3 V
+     - Bias reference for every block
+   * - rfclk
+     - input
+     - 0 V to vdd square wave at 100 MHz, through 50 Ohm
+     - Chopping clock of the injector, used in production test only
+   * - test_en
+     - input
+     - CMOS logic, low in normal operation
+     - Enables the injector and holds the dc servo
+   * - amp0, amp1
+     - input
+     - CMOS logic
+     - Injector code, amp1 the more significant bit
+   * - ifp, ifn
+     - output
+     - differential 10 MHz IF, common mode 0.79 to 0.90 V
+     - IF outputs, each into a 2 pF sampler
+   * - vdd
+     - supply
+     - 1.14 to 1.26 V
+     - Supply
+   * - vss
+     - supply
+     - 0 V
+     - Ground and substrate
+
+Operating conditions
+--------------------
+
+Every figure in this document holds over the conditions below, at the five corners of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.14 to 1.26 V, 1.2 V nominal
+   * - Temperature
+     - 0 to 70 C
+   * - Reference current into iref
+     - 10 uA
+   * - LO
+     - 90 MHz
+   * - RF modulation
+     - 100 MHz
+   * - Photocurrent at 100 MHz
+     - 1.6 uA for the conversion gain, 2.4 uA rated, each with an equal DC
+   * - Photodiode
+     - 2 pF with 15.5 nA of dark current, through 50 Ohm
+   * - Load
+     - one 2 pF sampler on each IF output
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - typical
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.14 V
+     - 70 C
+     - wcs
+   * - fast
+     - ff
+     - 1.26 V
+     - 0 C
+     - bcs
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - 0 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.14 V
+     - 70 C
+     - bcs
+
+The conversion gain is lowest at fast_hot, where the resistors and the loop gain are both low, and
+the core loop's phase margin is least at the LO trough, where R_F is lowest.
+
+DC servo
+--------
+
+The photodiode's DC would otherwise flow through R_F and sit at the core outputs, where it turns
+supply ripple on the gate drive into signal. dc_servo senses the core outputs through 200 kOhm
+into an integrator with a 0.1 uA tail and 8 pF, and the integrator steers 8 uA between two
+self-cascoded sinks on inp and inn. Two 4 uA pedestals from vdd give back to each input what its
+sink takes at rest, so no servo current flows through the T-networks in the dark. The sink gates
+are filtered at about 2 MHz to keep the mirror noise off the inputs.
+
+The servo loop crosses over at 33 to 130 kHz with at least 71.2 deg of phase margin (slow_cold,
+LO crest) at every corner and both LO extremes. After the supply ramp it settles to 1 % of a
+1.6 uA photodiode DC within 14.8 us (fast_hot), against 50 us allowed. Both figures come from
+the extracted core in the CI run of commit 3d67736. The integrator's capacitor returns to the
+steering pair's reference, so the servo powers up at zero correction and plays no part in the
+channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
+within 4.3 us of the supply ramp (slow_cold).
+
+The servo is held while test_en is high, so its integrator keeps its charge, the injector's DC
+flows through the T-networks and each test step settles at the core loop's speed rather than the
+servo's.
+
+Production test
+---------------
+
+The conversion gain can be tested without light. In test mode the injector replaces the
+photodiode. It mirrors the reference current and is chopped by the tester's 100 MHz clock on
+rfclk, so it delivers a square-wave current into inp whose fundamental stands in for the
+photocurrent.
+
+A test sequencer drives test_en, amp1 and amp0. It has an asynchronous active-low reset, which
+holds test_en low from power-up without any clock, a serial key input, a test clock of 50 MHz or
+less, and a done output. The sequence is:
+
+1. The tester releases the reset and shifts the 16-bit key 16'hC5A3 into the key input, most
+   significant bit first, on rising edges of the test clock.
+2. The sequencer asserts test_en and steps through the three injector codes below, holding each
+   for 50 test-clock cycles (1 us at 50 MHz).
+3. The sequencer drops test_en and asserts done.
+
+A wrong key locks the sequencer out until the next reset.
+
+.. list-table:: Injector steps
+   :header-rows: 1
+
+   * - Step
+     - amp1 amp0
+     - Injected current, peak
+     - 100 MHz fundamental
+     - Duration
+   * - 1
+     - 01
+     - 1.25 uA
+     - 0.80 uA
+     - 50 cycles
+   * - 2
+     - 10
+     - 2.5 uA
+     - 1.6 uA
+     - 50 cycles
+   * - 3
+     - 11
+     - 3.75 uA
+     - 2.4 uA
+     - 50 cycles
+
+The tester measures the 10 MHz IF amplitude at ifp and ifn over the last half of each step, after
+the core loop has settled, and the test-mode gain is that amplitude divided by the step's
+fundamental. The test-mode gain is within 1.65 % of the gain with an external 1.6 uA source at
+every corner, fast being the worst (extracted core, ``make signoff`` on commit 876de72).
+
+Layout
+------
+
+The core amplifier, the CMFB and the T-network cell are drawn and pass DRC and LVS on their own.
+Every figure marked extracted below comes from their extracted netlists, with the other blocks
+as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Matching
+   * - core_amp
+     - 24,290 um2
+     - Input pairs A B B A between dummies, each pair in its own n-well, loads D A B B A D,
+       first and second stage bleeders A B B A, tails of 50 units of ten 5 um fingers in one
+       well
+   * - cmfb
+     - 3,437 um2
+     - Sense pair A B B A between dummies, 425 kOhm filter resistor in ten units
+   * - tnet
+     - 1,437 um2
+     - The four resistors in equal units in one row, A B C D B A A B D C B A between dummies on
+       vss, so that each resistor is common-centroid
+
+.. figure:: plots/layout_core_amp.png
+   :width: 60%
+
+   core_amp
+
+.. figure:: plots/layout_cmfb.png
+   :width: 40%
+
+   cmfb
+
+.. figure:: plots/layout_tnet.png
+   :width: 40%
+
+   tnet
+
+The extracted R2 and R1 read 1.1 % and 1.6 % above the schematic values, because each unit adds
+two contact heads. R1p and R1n sit at different distances from the centre of the row, so a curved
+gradient can still unbalance them.
+
+Results
+-------
+
+The results below are those of the project's sign-off runs, named in each row. The results table
+generated from a complete sign-off run will take the place of this one. The extracted figures
+come from one run of ``.ci/run`` on a clean clone of commit 3d67736, except the test-mode figure,
+which comes from ``make signoff`` on commit 876de72. The schematic figures come from
+``signoff sim ... --schematic`` of the same benches on commit 876de72, and the schematic start-up
+figure from runs of the same 8 us deck. A blank means the view was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted
+     - Schematic
+     - Where (extracted)
+   * - Conversion gain, typical
+     - 4 kOhm min
+     - 10.64 kOhm
+     - 10.32 kOhm
+     - typical
+   * - Conversion gain, every corner
+     - 4 kOhm min
+     - 5.76 kOhm
+     - 5.56 kOhm
+     - fast_hot
+   * - Core loop phase margin, both LO extremes
+     - 50 deg min
+     - 62.9 deg
+     - 73.4 deg
+     - slow_cold, trough
+   * - Common-mode loop phase margin
+     - 50 deg min
+     - 77.6 deg
+     -
+     - fast
+   * - Start-up of the common mode, LO swing and IF tone (1 dB)
+     - 5 us max
+     - 4.3 us
+     - 4.5 us
+     - slow_cold
+   * - Gate headroom below vdd
+     - 0 mV min
+     - 257 mV
+     -
+     - slow
+   * - Triode margin
+     - 0 mV min
+     - 38 mV
+     -
+     - slow_cold
+   * - Supply rejection, DC to 20 MHz
+     - 34 dB min
+     - 36.6 dB
+     - 36.7 dB
+     - slow_cold
+   * - Supply rejection, 20 mismatch samples
+     - 34 dB min
+     - 36.6 dB
+     - 36.1 dB
+     - typical, sample 6
+   * - Test-mode gain error
+     - 10 % max
+     - 1.65 %
+     -
+     - fast
+   * - Input current noise at 100 MHz (.noise estimate)
+     - 8 pA/rtHz max
+     - 4.88 pA/rtHz
+     -
+     - typical, crest
+   * - Supply current, test mode off
+     - 12 mA max
+     - 6.98 mA
+     -
+     - typical
+   * - IF output offset, untrimmed
+     - reported
+     - 1.11 mV sigma
+     -
+     - 20 samples
+   * - IIP3, 100 and 99.5 MHz tones, LO at 91 MHz
+     - 5 uA min
+     - not built yet
+     -
+     - model
+   * - Model against transistors, conversion gain
+     - 1 dB max
+     - not built yet
+     -
+     - model
+   * - Sequencer bench and reset test
+     - no failures, no unknown outputs
+     - not built yet
+     -
+     -
+   * - Sequencer layout, routing and setup and hold slack
+     - no violations, 0 ns min
+     - not built yet
+     -
+     -
+
+The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
+slow, fast, slow_cold and fast_hot. The extracted mismatch run keeps one mismatch draw for each
+drawn finger of the input pairs, against one for each unit in the schematic, so it reads lower
+offsets than the schematic.
+
+Two own figures remain open. The ripple on the triode gate drive is 0.55 V/V at fast_hot against
+a budget of 0.02 V/V, and the core tails' current moves 76 to 97 %/V of supply up to 20 MHz
+against a budget of 10 %/V. Supply rejection meets its limit with both open, with 2.6 dB to spare
+at the worst corner.
+
+Characteristic curves
+---------------------
+
+CURVES

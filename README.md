@@ -13,6 +13,9 @@ with the photocurrent appears at the output with k1 = 1/2 R1 R2 beta VA (Yun, St
 Joyner, "CMOS Integrated Avalanche Photodiodes and Frequency-Mixing Optical Sensor Front End for
 Portable NIR Spectroscopy Instruments", section III).
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, production test, results
+and characteristic curves.
+
 ## Block diagram
 
 ```
@@ -126,7 +129,8 @@ Longer runs are make targets whose results are recorded in doc/runs: `make lo-sw
 input and the injector's third step) and `make crossings` (ss, 70 C, bcs, 1.14 V and ff, 0 C,
 wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
 writes the core's extraction with its tail fingers merged, which the channel simulates, and
-`make plots` draws doc/plots/layout_*.png from the built GDS.
+`make plots` draws doc/plots/layout_*.png from the built GDS. `make curves` runs the benches behind
+the datasheet's curves on the extracted channel and draws them into doc/plots.
 
 | Path | Contents |
 |---|---|
@@ -134,5 +138,5 @@ writes the core's extraction with its tail fingers merged, which the channel sim
 | benches/ | ngspice decks, the shared bench fixture and the measurement script |
 | layout/ | the layout script, the plot script and the finger merge of the core's extraction |
 | signoff/ | the configurations, the locked limits and corners, the pending list |
-| doc/ | design notes, design review, recorded block runs |
+| doc/ | datasheet and its plot script, design notes, design review, recorded block runs |
 | tests/ | tests of the measurement and merge code, their cases, and the planted faults |
