@@ -16,13 +16,13 @@ The core amplifier is closed by two T-networks, one for each side. Each T-networ
 input to an inner node t and R1 from t to the opposite output, with an NMOS device M1 in deep
 triode from t to a common node tmid. The LO driver swings the gates of both M1 devices together,
 so the conductance gds1(t) = beta (V(vg) - V(tmid) - VTH) follows the LO. The feedback resistance
-seen by the input current is
+seen by the input current is::
 
     R_F(t) = R2 + R1 (1 + gds1(t) R2)
 
 and its part at the LO frequency is R1 R2 beta VA cos(wLO t), where VA is the 90 MHz amplitude of
 V(vg) - V(tmid). The photocurrent at 100 MHz times this part gives an output at 10 MHz and at
-190 MHz, and the difference tone has the conversion factor
+190 MHz, and the difference tone has the conversion factor::
 
     k1 = 1/2 R1 R2 beta VA
 
@@ -97,7 +97,8 @@ The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd v
      - Matched 2 pF dummy through 50 Ohm, so both inputs see the same source
    * - lo
      - input
-     - 0.2 to 0.6 V peak at 90 MHz, AC-coupled, biased on chip at 5/8 vdd through 90 kOhm
+     - 0.2 to 0.6 V peak at 90 MHz through a coupling capacitor, biased on chip at 5/8 vdd
+       through 90 kOhm
      - Local oscillator
    * - iref
      - input
@@ -312,12 +313,12 @@ gradient can still unbalance them.
 Results
 -------
 
-The results below are those of the project's sign-off runs, named in each row. The results table
-generated from a complete sign-off run will take the place of this one. The extracted figures
-come from one run of ``.ci/run`` on a clean clone of commit 3d67736, except the test-mode figure,
-which comes from ``make signoff`` on commit 876de72. The schematic figures come from
-``signoff sim ... --schematic`` of the same benches on commit 876de72, and the schematic start-up
-figure from runs of the same 8 us deck. A blank means the view was not run.
+This table holds the figures of the runs named in it, until the table generated from a complete
+sign-off run takes its place. Extracted figures have the core amplifier, the CMFB and the
+T-networks extracted and the other blocks schematic. The ``.ci/run`` figures come from one run on a
+clean clone of commit 3d67736. The schematic figures come from ``signoff sim ... --schematic`` of
+the same benches on commit 876de72, and the schematic start-up figure from runs of the same 8 us
+deck. A blank means that the view was not run.
 
 .. list-table::
    :header-rows: 1
@@ -327,103 +328,194 @@ figure from runs of the same 8 us deck. A blank means the view was not run.
      - Extracted
      - Schematic
      - Where (extracted)
+     - Extracted run
    * - Conversion gain, typical
      - 4 kOhm min
      - 10.64 kOhm
      - 10.32 kOhm
      - typical
+     - ``.ci/run``, 3d67736
    * - Conversion gain, every corner
      - 4 kOhm min
      - 5.76 kOhm
      - 5.56 kOhm
      - fast_hot
+     - ``.ci/run``, 3d67736
    * - Core loop phase margin, both LO extremes
      - 50 deg min
      - 62.9 deg
      - 73.4 deg
      - slow_cold, trough
+     - ``.ci/run``, 3d67736
    * - Common-mode loop phase margin
      - 50 deg min
      - 77.6 deg
      -
      - fast
+     - ``.ci/run``, 3d67736
    * - Start-up of the common mode, LO swing and IF tone (1 dB)
      - 5 us max
      - 4.3 us
      - 4.5 us
      - slow_cold
+     - ``.ci/run``, 3d67736
    * - Gate headroom below vdd
      - 0 mV min
      - 257 mV
      -
      - slow
+     - ``.ci/run``, 3d67736
    * - Triode margin
      - 0 mV min
      - 38 mV
      -
      - slow_cold
+     - ``.ci/run``, 3d67736
    * - Supply rejection, DC to 20 MHz
      - 34 dB min
      - 36.6 dB
      - 36.7 dB
      - slow_cold
+     - ``.ci/run``, 3d67736
    * - Supply rejection, 20 mismatch samples
      - 34 dB min
      - 36.6 dB
      - 36.1 dB
      - typical, sample 6
+     - ``.ci/run``, 3d67736
    * - Test-mode gain error
      - 10 % max
      - 1.65 %
      -
      - fast
+     - ``make signoff``, 876de72
    * - Input current noise at 100 MHz (.noise estimate)
      - 8 pA/rtHz max
      - 4.88 pA/rtHz
      -
      - typical, crest
+     - ``.ci/run``, 3d67736
    * - Supply current, test mode off
      - 12 mA max
      - 6.98 mA
      -
      - typical
+     - ``.ci/run``, 3d67736
    * - IF output offset, untrimmed
      - reported
      - 1.11 mV sigma
      -
      - 20 samples
-   * - IIP3, 100 and 99.5 MHz tones, LO at 91 MHz
+     - ``.ci/run``, 3d67736
+   * - IIP3, tones at 100 and 99.5 MHz, LO at 91 MHz (model)
      - 5 uA min
      - not built yet
      -
-     - model
+     -
+     -
    * - Model against transistors, conversion gain
      - 1 dB max
      - not built yet
      -
-     - model
+     -
+     -
    * - Sequencer bench and reset test
-     - no failures, no unknown outputs
+     - no failures
      - not built yet
      -
      -
-   * - Sequencer layout, routing and setup and hold slack
+     -
+   * - Sequencer layout, routing and slack at both corners
      - no violations, 0 ns min
      - not built yet
      -
      -
+     -
 
-The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
-slow, fast, slow_cold and fast_hot. The extracted mismatch run keeps one mismatch draw for each
+The extracted mismatch run keeps one mismatch draw for each
 drawn finger of the input pairs, against one for each unit in the schematic, so it reads lower
 offsets than the schematic.
 
-Two own figures remain open. The ripple on the triode gate drive is 0.55 V/V at fast_hot against
-a budget of 0.02 V/V, and the core tails' current moves 76 to 97 %/V of supply up to 20 MHz
-against a budget of 10 %/V. Supply rejection meets its limit with both open, with 2.6 dB to spare
+Two of the project's own figures remain open. The ripple on the triode gate drive is 0.55 V/V at
+fast_hot against a budget of 0.02 V/V (psrr bench, extracted), and the core tails' current moves
+76 to 97 %/V of supply up to 20 MHz against a budget of 10 %/V (``make core-tails``, schematic). Supply rejection meets its limit with both open, with 2.6 dB to spare
 at the worst corner.
 
 Characteristic curves
 ---------------------
 
-CURVES
+Every curve below comes from one ``make curves`` on commit 58264e1, which ran the benches with
+``signoff sim`` on two cores and drew the plots from the runs' own output files. The core
+amplifier, the CMFB and the T-networks ran from their extracted netlists and the other blocks
+from their schematics. The figures printed by these runs match the extracted figures in the
+results above.
+
+Conversion gain
+~~~~~~~~~~~~~~~
+
+.. figure:: plots/conversion_gain.png
+
+   ``signoff sim signoff/susfmtia.toml conversion -j 2 --corner typical,slow,fast,slow_cold,fast_hot``
+
+The gain is 10.64 kOhm at typical and spreads from 5.76 kOhm at fast_hot to 14.69 kOhm at
+slow_cold, 0.54 to 1.38 times the typical value. fast_hot keeps 1.76 kOhm above the
+specification's 4 kOhm.
+
+Core loop gain
+~~~~~~~~~~~~~~
+
+.. figure:: plots/loop_gain.png
+
+   ``signoff sim signoff/susfmtia.toml loop -j 2 --corner typical,slow,fast,slow_cold,fast_hot
+   --at lo_extreme=-1,1``, plotted at the corners of least margin and at fast_hot
+
+The margin is least at the LO trough, where R_F is lowest, with 62.9 deg at slow_cold and 70.0 deg
+at slow, and the trough crossovers lie at 310 to 370 MHz. At the crest the margin is 110 to
+143 deg. The loop gain has a notch between 0.65 and 1 GHz, and above it levels off 3.6 to 4.9 dB
+below unity at 10 GHz, the end of the sweep.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. figure:: plots/supply_rejection.png
+
+   ``signoff sim signoff/susfmtia.toml psrr -j 2 --corner typical,slow,fast,slow_cold,fast_hot
+   --samples 0``, plotted at the worst corner
+
+Rejection is the differential IF output per volt of supply ripple, referred to 0 dB at 1 V/V.
+slow_cold is the worst corner, with 36.6 dB at 0.32 MHz when lit (2.4 uA DC) at the LO crest,
+above the servo's crossover and near the corner of the vcm filter. Dark, the rejection stays above 48 dB at every
+corner, and lit at the crest is the worst case at every corner (38.6 to 44.5 dB elsewhere).
+
+.. figure:: plots/supply_rejection_mismatch.png
+
+   ``signoff sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20``, fixed seeds
+
+The band spans the 20 mismatch samples at typical, each taken as the worst of the four cases at
+every frequency. The worst sample (6) reads 36.6 dB near 0.3 MHz. Above 10 MHz the samples
+spread again, and samples 5 and 19 are worst at the band edge, sample 19 with 37.8 dB at 20 MHz.
+
+Input current noise
+~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/input_noise.png
+
+   ``signoff sim signoff/susfmtia.toml noise -j 2 --corner typical --at lo_extreme=-1,1``
+
+The noise is a .noise estimate with the gate drive held at each LO extreme, taken differentially
+at the core outputs ahead of the IF filter and referred to the photodiode current. It falls to
+2.4 pA/rtHz near 8 MHz and then rises about in proportion to frequency, to 4.84 and
+4.88 pA/rtHz at 100 MHz (trough and crest) and 8 pA/rtHz near 200 MHz, so the specified point
+sits on the rising slope.
+
+k1 against VA
+~~~~~~~~~~~~~
+
+The sweep of k1 against the gate-drive amplitude VA has not been run yet, so its curve is not
+given here.
+
+Two-tone linearity
+~~~~~~~~~~~~~~~~~~
+
+IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz and the LO at 91 MHz.
+The model is not built yet, so neither the two-tone curve nor IIP3 is given here.

@@ -106,16 +106,20 @@ def test_loop_margin_from_the_waveform_agrees_with_the_printed_one(tmp_path):
         curves.loop(tmp_path, ["typical"])
 
 
-def test_loop_corners_add_the_corner_of_least_margin():
+def test_loop_corners_add_the_corners_of_least_margin():
     def found(margins):
         return {(corner, extreme): (None, None, degrees, 1e8)
                 for corner, pair in margins.items() for extreme, degrees in zip((-1, 1), pair)}
     assert curves.loop_corners(found({"typical": (70, 72), "slow": (80, 55), "slow_cold": (62, 65), "fast_hot": (85, 90)})) \
         == ["slow", "slow_cold", "fast_hot"]
-    assert curves.loop_corners(found({"slow": (55, 80), "fast_hot": (85, 90), "slow_cold": (62, 65)})) \
+    assert curves.loop_corners(found({"typical": (72, 70), "slow": (55, 80), "slow_cold": (62, 65), "fast_hot": (85, 90)})) \
         == ["slow", "slow_cold", "fast_hot"]
-    assert curves.loop_corners(found({"typical": (70, 72), "slow_cold": (63, 62), "fast_hot": (85, 90)})) \
-        == ["slow_cold", "fast_hot"]
+    assert curves.loop_corners(found({"typical": (60, 72), "fast": (65, 58), "slow_cold": (63, 66), "fast_hot": (85, 90)})) \
+        == ["typical", "fast", "slow_cold", "fast_hot"]
+    assert curves.loop_corners(found({"fast_hot": (52, 90), "typical": (70, 72), "slow_cold": (63, 62)})) \
+        == ["fast_hot", "slow_cold"]
+    with pytest.raises(curves.CurveError):
+        curves.loop_corners({})
 
 
 def write_psrr(run, lit_peak, printed=None):
