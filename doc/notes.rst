@@ -479,6 +479,69 @@ falls from 67.7 at DC to 61 at 100 MHz through a doublet near 55 MHz, which a fo
 by 5.6 % at 100 MHz; the fit with two zeros and five poles is within 3.5 % up to |A| = 0.1 and
 1.3 % at 100 MHz, and the model then read 10.95 kOhm (0.25 dB).
 
+The model bench at every corner (``signoff sim signoff/susfmtia.toml model`` on commit 566c50d,
+core, CMFB and T-networks extracted, the rest schematic) and the iip3 bench (same commit) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VA (mV)
+     - Model (kOhm)
+     - Transistors (kOhm)
+     - Error (dB)
+     - Model rejection (dB)
+     - Transistor psrr (dB)
+     - IIP3 (uA)
+   * - typical
+     - 97.0
+     - 10.95
+     - 10.64
+     - 0.25
+     - 38.1
+     - 40.2
+     - 60.4
+   * - slow
+     - 107.4
+     - 11.87
+     - 11.65
+     - 0.16
+     - 35.0
+     - 38.6
+     - 48.9
+   * - fast
+     - 98.5
+     - 8.64
+     - 8.34
+     - 0.31
+     - 40.3
+     - 42.8
+     - 69.7
+   * - slow_cold
+     - 72.5
+     - 14.93
+     - 14.69
+     - 0.14
+     - 32.3
+     - 36.6
+     - 41.3
+   * - fast_hot
+     - 135.8
+     - 5.86
+     - 5.76
+     - 0.16
+     - 39.7
+     - 44.5
+     - 77.6
+
+The model reads 2 to 4 % high at every corner. Its supply rejection is 2 to 5 dB below the
+transistors', because it applies the worst gate-drive ripple and the worst servo supply
+coefficient between DC and 20 MHz at a single 1 MHz test frequency. The model's compression at
+the rated input comes from the core's output limit, and its P1dB with an equal DC (8.2 to 11.7 uA)
+is set by the servo's range, about 7.5 uA, beyond which the photodiode's DC flows through R_F.
+No transistor two-tone run was made: the 2.5 us window needs tens of minutes a level on the
+extracted core.
+
 The servo's integrator starts at the current that nulls the photodiode's DC, because a model run
 from zero would need tens of microseconds. The slow settling of the rest of the servo's offset
 still leaked into the two-tone DFT as a floor near 1 uV, falling with frequency, which hid IM3
