@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results clean
 
 all: test
 
@@ -103,6 +103,12 @@ curves: extract
 	$(SIGNOFF) sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20 --out $(CURVES)/psrr_mismatch | tee $(CURVES)/psrr_mismatch.log
 	$(SIGNOFF) sim signoff/susfmtia.toml noise -j 2 --corner typical --at lo_extreme=-1,1 --out $(CURVES)/noise | tee $(CURVES)/noise.log
 	$(PYTHON) doc/plot_curves.py $(CURVES) doc/plots
+
+# the datasheet's results at every corner, from the values that make signoff leaves; RUN names that run
+RUN ?= make signoff on $(shell git describe --always --dirty)
+results:
+	$(PYTHON) doc/results_table.py --run "$(RUN)" $(foreach config,susfmtia core_amp cmfb tnet,signoff/$(config).toml build/signoff/$(config)/spec/values.csv) > build/results.rst
+	mv build/results.rst doc/results.rst
 
 clean:
 	rm -rf build
