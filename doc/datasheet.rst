@@ -517,5 +517,53 @@ given here.
 Two-tone linearity
 ~~~~~~~~~~~~~~~~~~
 
-IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz and the LO at 91 MHz.
-The model is not built yet, so neither the two-tone curve nor IIP3 is given here.
+IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz, each with its share of
+an equal DC, and the LO at 91 MHz. The IF tones fall at 9 and 8.5 MHz and the third-order
+products at 9.5 and 8 MHz. IIP3 is where the slope-1 and slope-3 lines through the levels with a
+slope-3 product meet. It is 60.4 uA a tone at typical and 41.3 uA at slow_cold, the lowest of the
+five corners, against 5 uA required (iip3 bench on commit 566c50d, model parameters from the
+extracted core, CMFB and T-networks and the other blocks' schematics).
+
+.. figure:: plots/two_tone.png
+   :width: 70%
+
+   Model two-tone test at typical (``make two-tone``).
+
+With an equal DC, the model's 1 dB compression point with one tone lies at 8.2 to 11.7 uA. It is
+set by the servo's range of about 7.5 uA: above it the photodiode's DC flows through R_F and
+drives the core outputs towards their limit.
+
+Model
+-----
+
+model/susfmtia_model.sv is a real-number model of the channel for records too long for
+transistor runs. It runs in Icarus Verilog and Verilator at a 1 ps step with the same results.
+Its parameters are measured at each corner by block runs of the LO driver, the T-network, the core
+amplifier, the IF buffer and the dc servo (benches/model), never fitted to the channel's
+conversion gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - ipd
+     - real, A
+     - Photodiode current into inp (the bench's 2 pF and 50 Ohm are part of the model)
+   * - vdd
+     - real, V
+     - Supply, whose ripple reaches the output through the gate drive and the servo
+   * - rfclk, test_en, amp0, amp1
+     - logic
+     - Test pins, as on the top cell
+   * - vif
+     - real, V
+     - Differential IF output, V(ifp) - V(ifn)
+
+The model agrees with the transistors' conversion gain within 0.14 to 0.31 dB over the five
+corners (model bench on commit 566c50d), reading 2 to 4 % high at each. Its supply rejection,
+taken with the worst coupling between DC and 20 MHz, is 2 to 5 dB below the transistors'. The
+core's mismatch paths (pair wells and tails) are not in the model, so it gives the nominal
+channel's rejection only. Its input noise is white at the core's .noise figure at 100 MHz, with a
+fixed seed.
