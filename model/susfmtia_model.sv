@@ -24,7 +24,7 @@ module susfmtia_model #(
   localparam real C_PD = 2e-12;
   localparam real R_PD = 50.0;
 
-  // injector unit, a tenth of the 10 uA reference current, times the code
+  // injector unit, an eighth of the 10 uA reference current, times the code
   localparam real I_UNIT = 1.25e-6;
 
   // half-circuit states: photodiode node, input, t node, amplifier, buffer, servo
@@ -38,22 +38,18 @@ module susfmtia_model #(
   bit  preset = 1'b1;
   integer state = SEED;
 
-  // gate drive, shunt conductance and feedback resistance
-  real ripple, g, g_lo;
+  // per-step terms
+  real ripple, g;
   real i_inj, i_noise, i_diff;
   real dv_pd, dv_in, dv_t, dx5, du;
 
-  // R_F(t) = R1 + R2 + R1 R2 g(t), with g(t) = G0 + BETA VA cos(w_lo t)
+  // triode shunt g(t) = G0 + BETA VA cos(w_lo t), so R_F(t) = R1 + R2 + R1 R2 g(t)
   function automatic real shunt(input real t_s, input real dvdd);
     real lo;
     if (LO_HOLD < 0) lo = G_TROUGH;
     else if (LO_HOLD > 0) lo = G_CREST;
     else lo = G0 + BETA * VA * $cos(2.0 * PI * F_LO * t_s);
     return lo + BETA * K_GATE * dvdd;
-  endfunction
-
-  function automatic real feedback_resistance(input real t_s);
-    return R1 + R2 + R1 * R2 * shunt(t_s, 0.0);
   endfunction
 
   // normal deviate from a fixed-seed 31-bit generator, the same in every simulator
