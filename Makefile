@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails k1-sweep clean
 
 all: test
 
@@ -70,6 +70,16 @@ rated: extract
 	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j $(JOBS) --corner typical,slow_cold --at ipd_rf=2.4e-6 --out build/rated_conversion | tee build/rated_conversion.log
 	$(SIGNOFF) sim signoff/susfmtia.toml testmode -j $(JOBS) --corner typical,slow_cold --at code0=1 --out build/rated_testmode | tee build/rated_testmode.log
 	$(PYTHON) doc/tabulate.py "Rated input runs" "make rated" build/rated_conversion.log build/rated_testmode.log > doc/runs/rated.rst
+
+# conversion gain against the gate drive amplitude at typical, and its straight line
+K1_STEPS ?= -50e-6,-35e-6,-20e-6,0,20e-6,40e-6
+k1-sweep: extract
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml k1_sweep -j 2 --corner typical --at tail_step=$(K1_STEPS) --out build/k1_sweep | tee build/k1_sweep.log
+	$(PYTHON) doc/k1_fit.py build/k1_sweep.log
+	$(PYTHON) doc/k1_fit.py build/k1_sweep.log --record "make k1-sweep" > build/k1_sweep.rst
+	$(PYTHON) doc/k1_plot.py build/k1_sweep.log doc/plots/k1_va.png
+	mv build/k1_sweep.rst doc/runs/k1_sweep.rst
 
 # each block's shortest bench at the corners that cross the specification's ranges
 CROSSINGS := --corner ss_hot_bcs,ff_cold_wcs -j $(JOBS)
