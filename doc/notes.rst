@@ -151,6 +151,11 @@ both at 5/8 vdd, the tail is a self-cascode, its gate has 2.4 pF, and the pair i
 whose smaller gate capacitance also cut the LO feedthrough on top. drive_error_pct is now 3 to
 4% in the loop bench at every corner.
 
+The planted fault in the LO driver draws the limiter loads xrla and xrlb 0.7 um long instead of
+1.4 um, which takes VA at fast_hot from 139 mV to 76 mV (lo_sweep) and the conversion gain there
+from 5.76 kOhm to 2.92 kOhm, below the specification's 4 kOhm (conversion bench with the
+extracted core, `signoff sim` at fast_hot on a copy of commit 0011719 with the patch applied).
+
 Supply rejection of the first cut
 ---------------------------------
 
