@@ -123,8 +123,9 @@ which `make test` prints.
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
 `make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
-input and the injector's third step) and `make crossings` (ss, 70 C, bcs, 1.14 V and ff, 0 C,
-wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
+input and the injector's third step), `make k1-sweep` (the conversion gain against VA at
+typical, with its straight-line fit and doc/plots/k1_va.png) and `make crossings` (ss, 70 C,
+bcs, 1.14 V and ff, 0 C, wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
 writes the core's extraction with its tail fingers merged, which the channel simulates, and
 `make plots` draws doc/plots/layout_*.png from the built GDS.
 
