@@ -23,9 +23,13 @@ clo loc lo 10p
 iswing xdut.xch.xlo.tail xdut.xch.xlo.top {tail_step}
 ilevel vdd xdut.xch.xlo.top {0.36*tail_step}
 
-.tran 20p 600n 0 20p
 .control
-run
+* vth of the shunt devices, read from the driver's replica
+op
+let vth_mv = 1000 * @n.xdut.xch.xlo.xreplica.nsg13_lv_nmos[vth]
+echo "replica_vth_mv = $&vth_mv"
+
+tran 20p 600n 0 20p
 let gate = v(xdut.xch.vg) - v(xdut.xch.tmid)
 meas tran trough min gate from=300n to=600n
 let trough_mv = trough * 1000

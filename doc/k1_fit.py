@@ -98,7 +98,7 @@ def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
+        lines.extend(f"     - {cell}".rstrip() for cell in row[1:])
     return lines
 
 
@@ -134,9 +134,12 @@ def record(found, command, commit, config, plot):
     rows = []
     for (point, figures), share in zip(found, residual):
         fitted = slope * figures["va_mv"] + intercept
-        rows.append([point, shown(figures, "va_mv"), shown(figures, "va_mean_mv"), shown(figures, "trough_mv"),
-                     shown(figures, "gain_ohm", 1e-3, ".3f"), f"{fitted / 1000:.3f}", f"{share:+.2f}"])
-    lines += table(["Point", "VA (mV)", "Mean (mV)", "Trough (mV)", "Gain (kOhm)", "Line (kOhm)", "Residual (%)"], rows)
+        above = f"{figures['trough_mv'] - figures['replica_vth_mv']:.1f}" if "trough_mv" in figures and "replica_vth_mv" in figures else ""
+        rows.append([point, shown(figures, "va_mv"), shown(figures, "va_mean_mv"), shown(figures, "trough_mv"), above,
+                     shown(figures, "gain_ohm", 1e-3, ".3f"), f"{figures['gain_ohm'] / figures['va_mv']:.1f}",
+                     f"{fitted / 1000:.3f}", f"{share:+.2f}"])
+    lines += table(["Point", "VA (mV)", "Mean (mV)", "Trough (mV)", "Trough above vth (mV)", "Gain (kOhm)",
+                    "Gain / VA (Ohm/mV)", "Line (kOhm)", "Residual (%)"], rows)
     lines += ["", "Fit", "---", ""]
     lines += table(["Figure", "Value"], [["slope", f"{slope * 100 / 1000:.3f} kOhm per 100 mV"],
                                          ["intercept", f"{intercept / 1000:.3f} kOhm"],
@@ -151,6 +154,11 @@ def record(found, command, commit, config, plot):
     else:
         outside = [f"{va[number]:.1f} mV ({residual[number]:+.1f} %)" for number in range(len(va)) if abs(residual[number]) > STRAIGHT_PCT]
         lines.append(f"The gain is not straight in VA: the points at {', '.join(outside)} lie more than {STRAIGHT_PCT:g} % off the line.")
+    order = numpy.argsort(va)
+    ratio = numpy.array([figures["gain_ohm"] / figures["va_mv"] for _, figures in found])
+    low, high = ratio[order[0]], ratio[order[-1]]
+    lines.append(f"The gain per millivolt of VA is {low:.1f} Ohm at {va[order[0]]:.1f} mV and {high:.1f} Ohm at "
+                 f"{va[order[-1]]:.1f} mV, {100 * (high / low - 1):+.1f} % across the span.")
     lines += ["", f".. image:: {plot}", "   :alt: conversion gain against VA with the fitted line", "",
               "Run", "---", "",
               f"``{command}`` at commit {commit}, typical corner. Each block ran from this netlist:", ""]
