@@ -156,6 +156,20 @@ The planted fault in the LO driver draws the limiter loads xrla and xrlb 0.7 um 
 from 5.76 kOhm to 2.92 kOhm, below the specification's 4 kOhm (conversion bench with the
 extracted core, `signoff sim` at fast_hot on a copy of commit 0011719 with the patch applied).
 
+k1 against the gate drive
+-------------------------
+
+The k1 sweep moves VA from 32.1 to 148.2 mV at typical through testbench current sources in the
+limiter, which hold the mean of V(vg) - V(tmid) between 457.5 and 460.8 mV. The conversion gain
+rises from 3.62 to 15.53 kOhm, and the least-squares line gives 10.29 kOhm per 100 mV with
+0.49 kOhm at zero VA. The gain is not straight in VA, however. The gain per millivolt of VA falls
+steadily from 113.0 to 104.8 Ohm across the span (7.2 %), so the line misses the smallest point by
+4.5 % and the nominal point (10.64 kOhm at 97.0 mV) by 1.6 %. Over the same span the trough falls
+from 129 to 33 mV above the replica's threshold, where the shunt conductance is no longer linear in
+gate voltage, but no run has separated that from other causes. The figures come from
+`make k1-sweep` on commit a3fb769, with the core amplifier, its CMFB and the T-networks extracted
+and the other blocks on the schematic.
+
 Supply rejection of the first cut
 ---------------------------------
 

@@ -94,7 +94,9 @@ runs of the 8 us deck. The worst corner is named; the corners are those of signo
 | IIP3, model agreement, sequencer, flow | | not built yet | | | open |
 
 The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
-slow, fast, slow_cold and fast_hot. The IF output offset is the differential DC at ifp and ifn in
+slow, fast, slow_cold and fast_hot. At typical it rises with the gate drive amplitude VA at 10.29 kOhm
+per 100 mV from 32 to 148 mV (0.33 to 1.53 times the nominal 97 mV), but bends by 7 % over that
+span, so the straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted). The IF output offset is the differential DC at ifp and ifn in
 the dark, with no trim. The dc servo holds the core outputs near its own offset, which is why the
 figure is far below the first cut's 34.5 mV. The conversion bench also prints the DC at the IF output with
 the photodiode's DC present (if_dc_mv, 0.46 mV at typical at 1.6 uA, extracted), and `make rated`
