@@ -165,8 +165,9 @@ rises from 3.62 to 15.53 kOhm, and the least-squares line gives 10.29 kOhm per 1
 0.49 kOhm at zero VA. The gain is not straight in VA, however. The gain per millivolt of VA falls
 steadily from 113.0 to 104.8 Ohm across the span (7.2 %), so the line misses the smallest point by
 4.5 % and the nominal point (10.64 kOhm at 97.0 mV) by 1.6 %. Over the same span the trough falls
-from 129 to 33 mV above the replica's threshold, where the shunt conductance is no longer linear in
-gate voltage, but no run has separated that from other causes. The figures come from
+from 129 to 33 mV above the replica's threshold. Near the threshold the shunt conductance departs
+from a straight line in gate voltage, which would bend the gain this way, but no run has separated
+that cause from others. The figures come from
 `make k1-sweep` on commit a3fb769, with the core amplifier, its CMFB and the T-networks extracted
 and the other blocks on the schematic.
 
