@@ -97,7 +97,9 @@ runs of the 8 us deck. The worst corner is named; the corners are those of signo
 | IIP3, model agreement, sequencer, flow | | not built yet | | | open |
 
 The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
-slow, fast, slow_cold and fast_hot. The IF output offset is the differential DC at ifp and ifn in
+slow, fast, slow_cold and fast_hot. At typical it rises with the gate drive amplitude VA at 10.29 kOhm
+per 100 mV from 32 to 148 mV (0.33 to 1.53 times the nominal 97 mV), but bends by 7 % over that
+span, so the straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted). The IF output offset is the differential DC at ifp and ifn in
 the dark, with no trim. The dc servo holds the core outputs near its own offset, which is why the
 figure is far below the first cut's 34.5 mV. The conversion bench also prints the DC at the IF output with
 the photodiode's DC present (if_dc_mv, 0.46 mV at typical at 1.6 uA, extracted), and `make rated`
@@ -126,8 +128,9 @@ which `make test` prints.
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
 `make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
-input and the injector's third step) and `make crossings` (ss, 70 C, bcs, 1.14 V and ff, 0 C,
-wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
+input and the injector's third step), `make k1-sweep` (the conversion gain against VA at
+typical, with its straight-line fit and doc/plots/k1_va.png) and `make crossings` (ss, 70 C,
+bcs, 1.14 V and ff, 0 C, wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
 writes the core's extraction with its tail fingers merged, which the channel simulates, and
 `make plots` draws doc/plots/layout_*.png from the built GDS. `make curves` runs the benches behind
 the datasheet's curves on the extracted channel and draws them into doc/plots.
