@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails flow clean
 
 all: test
 
@@ -15,6 +15,11 @@ sim: extract
 
 measure-test:
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer for the testmode deck's d_cosim
+build/cosim/sequencer.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
 # drawn cells, built from the script and never committed
 gds:
@@ -30,7 +35,7 @@ extract: gds
 plots: gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
-signoff: extract
+signoff: extract build/cosim/sequencer.vvp
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 pending:
@@ -65,10 +70,10 @@ core-tails:
 	$(PYTHON) doc/tabulate.py "Core amplifier block runs" "make core-tails" build/core_block.log > doc/runs/core_block.rst
 
 # the rated 2.4 ua input and the injector's third step, where the output swing is largest
-rated: extract
+rated: extract build/cosim/sequencer.vvp
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j $(JOBS) --corner typical,slow_cold --at ipd_rf=2.4e-6 --out build/rated_conversion | tee build/rated_conversion.log
-	$(SIGNOFF) sim signoff/susfmtia.toml testmode -j $(JOBS) --corner typical,slow_cold --at code0=1 --out build/rated_testmode | tee build/rated_testmode.log
+	$(SIGNOFF) sim signoff/susfmtia.toml testmode -j $(JOBS) --corner typical,slow_cold --at last_step=3 --out build/rated_testmode | tee build/rated_testmode.log
 	$(PYTHON) doc/tabulate.py "Rated input runs" "make rated" build/rated_conversion.log build/rated_testmode.log > doc/runs/rated.rst
 
 # each block's shortest bench at the corners that cross the specification's ranges
@@ -78,6 +83,10 @@ crossings:
 	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim benches/crossings.toml loop servo_loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
 	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > doc/runs/crossings.rst
+
+# the sequencer through the stock flow at the slow and fast corners
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

@@ -19,12 +19,9 @@ ciref iref 0 0.5p
 vclk clk 0 pulse(0 {vdd*clk_on} {clk_delay} 200p 200p 4.8n 10n)
 rclk clk rfclk 50
 
-* test pins from a logic driver
-vten ten 0 pwl(0 0 {ten_at} 0 {ten_at+200p} {vdd*ten})
+* test pins through the logic driver's output resistance
 rten ten test_en 1k
-va0 a0x 0 pwl(0 0 {ten_at} 0 {ten_at+200p} {vdd*code0})
 ra0 a0x amp0 1k
-va1 a1x 0 pwl(0 0 {ten_at} 0 {ten_at+200p} {vdd*code1})
 ra1 a1x amp1 1k
 
 * adc samplers

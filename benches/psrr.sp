@@ -1,6 +1,7 @@
 susfmtia differential supply rejection, dc to 20 mhz
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include test_pins.inc
 .param ramp=0 supply_ac=1 dark=15.5n ipd_dc=0 ipd_ac=0 ipd_rf=0 ipd_phase=0
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 

@@ -2,15 +2,16 @@ susfmtia test-mode gain against external injection
 .include ../cells/susfmtia.spice
 .include fixture.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_dc=0 ipd_ac=0 ipd_rf=0 ipd_phase=0
-.param clk_on=1 clk_delay=600n ten=1 ten_at=600n code0=0 code1=1
+.param clk_on=1 clk_delay=600n
 .param lo_amp=0.4
+.param last_step=2 max_step=40p
 
 * injector outputs brought out through an ammeter, which is a bench measurement element
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn outp outn outp outn injp inn outp outn vdd 0 susfmtia_open
 vinj injp inp dc 0
 
 * external 1.6 ua tone with 1.6 ua dc until 600 ns; the second tone cancels the first from there,
-* and the dc steps off, while the tester raises test_en and starts the rf clock
+* and the dc steps off, while the sequencer raises test_en and the tester starts the rf clock
 iext_dc 0 pd pwl(0 1.6u 600n 1.6u 620n 0)
 iext_rf 0 pd sin(0 1.6u 100e6)
 iext_off 0 pd sin(0 1.6u 100e6 600n 0 180)
@@ -19,7 +20,24 @@ vlo los 0 dc 0 sin(0 {lo_amp} 90e6)
 rlo los loc 50
 clo loc lo 10p
 
-.tran 20p 1300n 0 20p
+* tester: reset released at 285 ns, then key c5a3 msb first, set on falling edges of the 50 mhz
+* test clock so that its last bit is taken by the rising edge at 600 ns
+vrst rstx 0 pwl(0 0 285n 0 285.2n {vdd})
+vtck tckx 0 pulse(0 {vdd} 20n 200p 200p 9.8n 20n)
+vkey keyx 0 pwl(0 0 290n 0 290.2n {vdd} 330n {vdd} 330.2n 0 390n 0 390.2n {vdd} 410n {vdd} 410.2n 0
++ 430n 0 430.2n {vdd} 470n {vdd} 470.2n 0 490n 0 490.2n {vdd} 510n {vdd} 510.2n 0 570n 0 570.2n {vdd}
++ 610n {vdd} 610.2n 0)
+atester [tckx rstx keyx] [tck rst key] tester
+.model tester adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+
+* sequencer in icarus, whose pins drive the 1 kohm test-pin resistors of the fixture
+asequencer [tck rst key] [tend a1d a0d done] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"] delay=10p
+apins [tend a1d a0d] [ten a1x a0x] pins
+.model pins dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+
+* steps of 1 us from 600 ns, each window 400 ns into its step; last_step=3 runs on to code 11
+.tran {max_step} {last_step*1u+310n} 0 {max_step}
 .control
 run
 wrdata testmode.txt v(ifp)-v(ifn) i(vinj)
