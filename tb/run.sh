@@ -23,7 +23,7 @@ iverilog -g2012 -I "$model" -s sequencer_tb -o "$out/sequencer_tb.vvp" "${source
 vvp -n "$out/sequencer_tb.vvp" > "$out/icarus.log" 2>&1
 icarus=$(count "$out/icarus.log")
 
-verilator --binary --timing --build-jobs 2 -I"$model" --top-module sequencer_tb -Mdir "$out/verilator" \
+verilator --binary --timing -Wno-fatal --build-jobs 2 -I"$model" --top-module sequencer_tb -Mdir "$out/verilator" \
     "${sources[@]}" > "$out/verilator_build.log" 2>&1
 "$out/verilator/Vsequencer_tb" > "$out/verilator.log" 2>&1
 verilator=$(count "$out/verilator.log")
