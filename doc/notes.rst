@@ -429,6 +429,197 @@ first also held the open-loop output common mode with cmc fixed within 75 mV of 
 schematic already missed at fast (74.5 mV, 77.1 mV extracted). That figure has no requirement,
 because the CMFB closes around it, so the row holds A0 alone.
 
+Sequencer and production test
+-----------------------------
+
+rtl/sequencer.sv drives the channel's test pins from three tester pins. Every output is a
+flip-flop of its own, so the analog pins never see a decoder glitch, and every flip-flop is
+cleared by rst_n without a clock, because no test clock runs in normal use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - test_clk
+     - input
+     - test clock, 50 MHz or less
+   * - rst_n
+     - input
+     - asynchronous reset, active low, asserted at power-up
+   * - key_in
+     - input
+     - key bits, taken on rising edges of test_clk
+   * - test_en
+     - output
+     - enables the injector and holds the dc servo
+   * - amp1, amp0
+     - output
+     - injector code
+   * - done
+     - output
+     - high from the end of the third step until the next reset
+
+After reset is released, the first 16 bits taken from key_in are the key, C5A3 (hex), most
+significant bit first. The first bit that differs locks the sequencer out until the next reset,
+so a wrong key, a partial key and a key interrupted by a reset never start test mode. The tester
+must change key_in and release rst_n away from the rising edges of test_clk; the flow constrains
+both at half a period after the rising edge.
+
+The edge that takes the last key bit starts the first step, and each step lasts exactly 50
+test-clock cycles (STEP_CYCLES).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - amp1 amp0
+     - Injected current, peak
+     - Fundamental
+     - Length at 50 MHz
+   * - 1
+     - 01
+     - 1.25 uA
+     - 0.80 uA
+     - 1 us
+   * - 2
+     - 10
+     - 2.5 uA
+     - 1.6 uA
+     - 1 us
+   * - 3
+     - 11
+     - 3.75 uA
+     - 2.4 uA
+     - 1 us
+
+After the third step test_en and the code return low and done is raised. In each step the tester
+runs its 100 MHz RF clock and the 90 MHz LO and reads the 10 MHz amplitude of ifp - ifn over whole
+IF periods in the second half of the step, where the core loop has settled. Divided by the
+step's fundamental it gives the test-mode conversion gain, and the three steps must stand 1:2:3.
+done tells the tester that the sequence is over.
+
+Verification
+~~~~~~~~~~~~
+
+tb/run.sh runs the self-checking bench (tb/sequencer_tb.sv) around the real-number model in Icarus
+and in Verilator, and the reset test (tb/sequencer_reset_tb.sv) in Icarus. The bench checks the
+right key, six wrong keys (one bit wrong at either end and in the middle, all zeros, all ones and
+the complement), each followed by the right key, two partial keys, a key interrupted by a reset,
+the step order and the length of every step in cycles, done, and a reset in every state, which
+must return the outputs low before any clock edge. It also takes the model's IF amplitude by a
+DFT over four IF periods (tb/tone.sv) in the second half of each step. The reset test holds rst_n
+low from time 0 with the clock stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - bench failures, Icarus and Verilator
+     - 0
+     - 0
+   * - unknown outputs in the reset test
+     - 0
+     - 0
+   * - model IF amplitude, steps 1, 2, 3
+     - 1:2:3 within 5 %
+     - 8.656, 17.070, 25.001 mV (1 : 1.972 : 2.888)
+   * - model IF amplitude with test_en low
+     - a tenth of step 1
+     - 0.0002 mV before the key, 0.014 mV after done
+
+These come from `signoff sim signoff/susfmtia.toml sequencer` on commit e10189c, with the model.
+Icarus takes about 8 minutes for the bench's 17 us, because the model steps at 1 ps, and Verilator
+6 seconds after an 18-second build. With tests/faults/sequencer_done_early.patch applied to a
+copy, the same script printed failures = 4.
+
+The stock flow (flow/run.sh, `make flow`) places and routes the sequencer on sg13g2_stdcell in a
+120 um square die with an 80 um core, at the slow and fast corners with a 5 % derate. Synthesis
+gives 117 cells, 16 of them flip-flops, in 1,814 um2. flow/slack.tcl then loads the routed design
+with its parasitics and reports each corner alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - detailed routing violations
+     - 0
+     - FLOW_ROUTE
+   * - worst slack at slow, setup and hold
+     - 0 ns
+     - FLOW_SLOW
+   * - worst slack at fast, setup and hold
+     - 0 ns
+     - FLOW_FAST
+
+These come from FLOW_RUN.
+
+Test mode in the channel
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testmode deck runs the sequencer in Icarus through d_cosim (build/cosim/sequencer.vvp, which
+make builds before any signoff run). The deck plays the tester: it drives rst_n, key_in and a
+50 MHz test_clk with 200 ps edges through adc_bridges, and a dac_bridge drives test_en, amp0 and
+amp1 through the 1 kOhm resistors of benches/fixture.inc. The other decks keep their fixed drivers
+in benches/test_pins.inc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0 to 285 ns
+     - rst_n low, external 1.6 uA tone with 1.6 uA dc on inp
+   * - 290 to 590 ns
+     - key bits set on the falling edges, taken on the rising edges from 300 to 600 ns
+   * - 300 to 600 ns
+     - external gain window, three IF periods
+   * - 600 ns
+     - last key bit taken, test_en and code 01 rise (600.3 ns at the bridge), the external tone is
+       cancelled and the RF clock starts
+   * - 1.6 us
+     - code 10
+   * - 2.0 to 2.3 us
+     - test-mode gain window, three IF periods
+   * - 2.31 us
+     - end of the run (last_step = 2)
+   * - 2.6 us, 3.0 to 3.3 us
+     - code 11 and its window, run only with last_step = 3 (`make rated`)
+
+Note that the ivlng shim takes its time step from the Verilog time unit, so the RTL carries a
+timescale of 1 ns. Without it the Verilog side never advanced and test_en stayed low with no
+message. ngspice prints "XSPICE time is behind vtime" once, at the rise of test_en, where it accepted
+a step 0.9 ps before the sequencer's output time, which is below the Verilog resolution of 1 ps.
+
+Time step of the testmode run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run grew from 1.3 us to 2.31 us, so 20 and 40 ps of maximum step were compared at typical
+(`signoff sim signoff/susfmtia.toml testmode --corner typical`, and the same with
+`--at max_step=20p`, on commit c1f92cb, extracted core, on a machine shared with other jobs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - gain_error_pct
+     - Run time
+   * - 20 ps
+     - 0.223 %
+     - 42.5 minutes
+   * - 40 ps
+     - 0.188 %
+     - 24.1 minutes
+
+The figure moves by 0.035 percentage points, so the deck keeps 40 ps. The former deck, which
+measured code 10 from 300 ns after test_en rose, read 1.24 % at typical in the CI run of commit
+3d67736.
+
 Simulator checks
 ----------------
 
