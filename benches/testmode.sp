@@ -27,6 +27,7 @@ vtck tckx 0 pulse(0 {vdd} 20n 200p 200p 9.8n 20n)
 vkey keyx 0 pwl(0 0 290n 0 290.2n {vdd} 330n {vdd} 330.2n 0 390n 0 390.2n {vdd} 410n {vdd} 410.2n 0
 + 430n 0 430.2n {vdd} 470n {vdd} 470.2n 0 490n 0 490.2n {vdd} 510n {vdd} 510.2n 0 570n 0 570.2n {vdd}
 + 610n {vdd} 610.2n 0)
+* equal thresholds, so that no edge passes through unknown, which Verilog takes as a second rising edge
 atester [tckx rstx keyx] [tck rst key] tester
 .model tester adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 

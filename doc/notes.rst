@@ -549,15 +549,16 @@ with its parasitics and reports each corner alone.
      - Result
    * - detailed routing violations
      - 0
-     - FLOW_ROUTE
+     - 0
    * - worst slack at slow, setup and hold
      - 0 ns
-     - FLOW_SLOW
+     - 0.42 ns, hold (setup 8.36 ns)
    * - worst slack at fast, setup and hold
      - 0 ns
-     - FLOW_FAST
+     - 0.18 ns, hold (setup 9.36 ns)
 
-These come from FLOW_RUN.
+These come from `signoff sim signoff/susfmtia.toml flow` on commit 6cf4886, which took 1.9
+minutes. Both worst slacks are hold checks at the done flip-flop, and setup has over 8 ns to spare.
 
 Test mode in the channel
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -60,10 +60,14 @@ gain without light. It mirrors IREF and is chopped by the tester's RF clock on r
 
 The test-mode gain is referred to the fundamental of the injector's measured current. test_en
 also holds the dc servo, so the injector's DC flows through the T-networks and each step settles
-at the core loop's speed. The sequencer that will drive these pins is not built yet. It must
-hold test_en low from power-up by an asynchronous reset that needs no clock, since no test clock
-runs in normal use, and it must hold each of its three steps for a fixed number of test-clock
-cycles, at least 1 us at 50 MHz, so that every step covers settling and several IF periods.
+at the core loop's speed.
+
+The sequencer (rtl/sequencer.sv) drives these pins from the tester's test_clk, rst_n and key_in.
+Its asynchronous reset holds test_en low from power-up without a clock. After reset, the first
+16 bits taken on rising edges of test_clk must be the key C5A3 (hex), most significant bit first.
+The sequencer then holds codes 01, 10 and 11 for 50 test-clock cycles each (1 us at 50 MHz) and
+raises done. A wrong bit locks it out until the next reset. The design notes give its timing,
+its benches and its pass through the stock flow.
 
 ## Results
 
@@ -91,7 +95,22 @@ runs of the 8 us deck. The worst corner is named; the corners are those of signo
 | input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.88 pA/rtHz | | typical, crest | met (stretch 5 met) |
 | supply current, test mode off | 12 mA max | 6.98 mA | | typical | met |
 | IF output offset, untrimmed | reported | 1.11 mV sigma | | 20 samples | reported |
-| IIP3, model agreement, sequencer, flow | | not built yet | | | open |
+| IIP3, model agreement | | not built yet | | | open |
+
+The test-mode figure comes from the former deck, whose test pins were fixed sources. The deck
+that takes them from the sequencer through d_cosim read 0.19 % at typical (commit c1f92cb), and
+has not been run at the other corners yet.
+
+| Test logic row | Limit | Result | Status |
+|---|---|---|---|
+| sequencer bench failures, Icarus and Verilator, around the model | 0 max | 0 | met |
+| sequencer reset test, unknown outputs | 0 max | 0 | met |
+| routed sequencer, violations after detailed routing | 0 max | 0 | met |
+| worst setup and hold slack at slow, 5 % derate | 0 ns min | 0.42 ns | met |
+| worst setup and hold slack at fast, 5 % derate | 0 ns min | 0.18 ns | met |
+
+The test logic figures come from `signoff sim` of the sequencer bench on commit e10189c and of the
+flow on commit 6cf4886.
 
 The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
 slow, fast, slow_cold and fast_hot. The IF output offset is the differential DC at ifp and ifn in
@@ -114,7 +133,8 @@ DRC and LVS in their own configurations: core_amp (A0 50.7 to 83.3, 24,290 um2),
 ## Use
 
 The project needs `signoff`, the project's sign-off command, with ngspice 45 and the IHP SG13G2
-PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; a
+PDK under `$PDK_ROOT`, Icarus Verilog 13 and Verilator 5 for the sequencer and the model, and
+OpenROAD's stock flow under `$FLOW_HOME`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; a
 `SIGNOFF OPEN` verdict means that every failing item is on the pending list, signoff/pending,
 which `make test` prints.
 
@@ -126,13 +146,17 @@ Longer runs are make targets whose results are recorded in doc/runs: `make lo-sw
 input and the injector's third step) and `make crossings` (ss, 70 C, bcs, 1.14 V and ff, 0 C,
 wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
 writes the core's extraction with its tail fingers merged, which the channel simulates, and
-`make plots` draws doc/plots/layout_*.png from the built GDS.
+`make plots` draws doc/plots/layout_*.png from the built GDS. `make flow` runs the sequencer
+through the stock flow and prints its routing violations and worst slacks.
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the hierarchy susfmtia.spice |
+| rtl/ | the production-test sequencer |
+| tb/ | the sequencer's benches, the d_cosim wrapper and their run script |
+| flow/ | the stock flow's configuration, constraints, run script and report reader |
 | benches/ | ngspice decks, the shared bench fixture and the measurement script |
 | layout/ | the layout script, the plot script and the finger merge of the core's extraction |
 | signoff/ | the configurations, the locked limits and corners, the pending list |
 | doc/ | design notes, design review, recorded block runs |
-| tests/ | tests of the measurement and merge code, their cases, and the planted faults |
+| tests/ | tests of the measurement, merge and report code, their cases, and the planted faults |
