@@ -7,7 +7,7 @@ model=${SEQUENCER_MODEL_DIR:-model}
 sources=(rtl/sequencer.sv tb/tone.sv "$model/susfmtia_model.sv" tb/sequencer_tb.sv)
 mkdir -p "$out"
 
-# count from a log's last failures line, which each simulator must print exactly once
+# a log's count of failures, which each simulator must print exactly once
 count() {
     local log=$1 lines
     lines=$(grep -c '^failures = [0-9][0-9]*$' "$log" || true)
