@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone flow clean
+.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results flow clean
 
 all: test
 
@@ -93,6 +93,27 @@ model-params: extract
 two-tone: extract
 	$(SIGNOFF) sim signoff/susfmtia.toml iip3 --corner typical --out build/two_tone | tee build/two_tone.log
 	$(PYTHON) doc/plot_two_tone.py build/two_tone/spec/iip3/typical/command.log doc/plots/two_tone.png
+
+# the datasheet's curves, from runs of the channel with the core, cmfb and tnet extracted; outside CI,
+# so matplotlib is installed here alone, with pip as .ci/run installs pytest
+CURVES := build/curves
+ALL_CORNERS := typical,slow,fast,slow_cold,fast_hot
+curves: extract
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	mkdir -p $(CURVES)
+	git describe --always --dirty > $(CURVES)/commit
+	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j 2 --corner $(ALL_CORNERS) --out $(CURVES)/conversion | tee $(CURVES)/conversion.log
+	$(SIGNOFF) sim signoff/susfmtia.toml loop -j 2 --corner $(ALL_CORNERS) --at lo_extreme=-1,1 --out $(CURVES)/loop | tee $(CURVES)/loop.log
+	$(SIGNOFF) sim signoff/susfmtia.toml psrr -j 2 --corner $(ALL_CORNERS) --samples 0 --out $(CURVES)/psrr_corners | tee $(CURVES)/psrr_corners.log
+	$(SIGNOFF) sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20 --out $(CURVES)/psrr_mismatch | tee $(CURVES)/psrr_mismatch.log
+	$(SIGNOFF) sim signoff/susfmtia.toml noise -j 2 --corner typical --at lo_extreme=-1,1 --out $(CURVES)/noise | tee $(CURVES)/noise.log
+	$(PYTHON) doc/plot_curves.py $(CURVES) doc/plots
+
+# the datasheet's results at every corner, from the values that make signoff leaves; RUN names that run
+RUN ?= make signoff on $(shell git describe --always --dirty)
+results:
+	$(PYTHON) doc/results_table.py --run "$(RUN)" $(foreach config,susfmtia core_amp cmfb tnet,signoff/$(config).toml build/signoff/$(config)/spec/values.csv) > build/results.rst
+	mv build/results.rst doc/results.rst
 
 # the sequencer through the stock flow at the slow and fast corners
 flow:
