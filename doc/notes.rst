@@ -654,7 +654,8 @@ low from time 0 with the clock stopped.
      - a tenth of step 1
      - 0.0002 mV before the key, 0.014 mV after done
 
-These come from `signoff sim signoff/susfmtia.toml sequencer` on commit e10189c, with the model.
+These come from `signoff sim signoff/susfmtia.toml sequencer` on commit e10189c, with the model,
+and tb/run.sh gave the same figures on commit 382f5f0 with the model's later revision.
 Icarus takes about 8 minutes for the bench's 17 us, because the model steps at 1 ps, and Verilator
 6 seconds after an 18-second build. With tests/faults/sequencer_done_early.patch applied to a
 copy, the same script printed failures = 4.
