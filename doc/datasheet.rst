@@ -511,8 +511,18 @@ sits on the rising slope.
 k1 against VA
 ~~~~~~~~~~~~~
 
-The sweep of k1 against the gate-drive amplitude VA has not been run yet, so its curve is not
-given here.
+The conversion gain rises with the gate-drive amplitude VA as k1 = 1/2 R1 R2 beta VA predicts.
+At typical it rises by 10.29 kOhm per 100 mV of VA from 32 to 148 mV (0.33 to 1.53 times the
+nominal 97 mV), with an intercept of 0.49 kOhm (``make k1-sweep`` on commit a3fb769, extracted
+core, CMFB and T-networks). The gain per millivolt of VA falls from 113 to 105 Ohm over that
+span, so the straight line misses by up to 4.5 % at the smallest VA. Note that the trough of the
+gate drive comes within 33 mV of the triode device's threshold at the largest VA. VA is moved in
+this sweep by current sources of the testbench in the LO limiter (doc/runs/k1_sweep.rst).
+
+.. figure:: plots/k1_va.png
+   :width: 70%
+
+   Conversion gain against VA at typical, with the straight-line fit.
 
 Two-tone linearity
 ~~~~~~~~~~~~~~~~~~
