@@ -224,17 +224,43 @@ photodiode. It mirrors the reference current and is chopped by the tester's 100 
 rfclk, so it delivers a square-wave current into inp whose fundamental stands in for the
 photocurrent.
 
-A test sequencer drives test_en, amp1 and amp0. It has an asynchronous active-low reset, which
-holds test_en low from power-up without any clock, a serial key input, a test clock of 50 MHz or
-less, and a done output. The sequence is:
+The sequencer (rtl/sequencer.sv) is logic beside the IP that drives test_en, amp1 and amp0 from
+three tester pins. Every output is a flip-flop of its own and is cleared by rst_n without a clock,
+so test_en stays low from power-up although no test clock runs in normal use.
 
-1. The tester releases the reset and shifts the 16-bit key 16'hC5A3 into the key input, most
-   significant bit first, on rising edges of the test clock.
-2. The sequencer asserts test_en and steps through the three injector codes below, holding each
-   for 50 test-clock cycles (1 us at 50 MHz).
-3. The sequencer drops test_en and asserts done.
+.. list-table:: Sequencer pins
+   :header-rows: 1
 
-A wrong key locks the sequencer out until the next reset.
+   * - Pin
+     - Direction
+     - Function
+   * - test_clk
+     - input
+     - Test clock, 50 MHz or less
+   * - rst_n
+     - input
+     - Asynchronous reset, active low, asserted at power-up
+   * - key_in
+     - input
+     - Key bits, taken on rising edges of test_clk
+   * - test_en, amp1, amp0
+     - output
+     - To the IP's pins of the same names
+   * - done
+     - output
+     - High from the end of the third step until the next reset
+
+The sequence is:
+
+1. The tester releases rst_n and shifts the 16-bit key C5A3 (hex) into key_in, most significant
+   bit first, one bit a rising edge of test_clk. key_in and rst_n must change away from the
+   rising edges (the flow constrains both at half a period after the edge).
+2. The edge that takes the last key bit raises test_en with the first code. Each of the three
+   codes below is held exactly 50 test-clock cycles (1 us at 50 MHz).
+3. After the third step test_en and the code return low and done is raised.
+
+The first key bit that differs locks the sequencer out until the next reset, so a wrong key, a
+partial key and a key interrupted by a reset never start test mode.
 
 .. list-table:: Injector steps
    :header-rows: 1
@@ -260,10 +286,12 @@ A wrong key locks the sequencer out until the next reset.
      - 2.4 uA
      - 50 cycles
 
-The tester measures the 10 MHz IF amplitude at ifp and ifn over the last half of each step, after
-the core loop has settled, and the test-mode gain is that amplitude divided by the step's
-fundamental. The test-mode gain is within 1.65 % of the gain with an external 1.6 uA source at
-every corner, fast being the worst (extracted core, ``make signoff`` on commit 876de72).
+In each step the tester runs its 100 MHz RF clock on rfclk and the 90 MHz LO, and measures the
+10 MHz amplitude of ifp - ifn over whole IF periods in the second half of the step, after the core
+loop has settled. That amplitude divided by the step's fundamental is the test-mode conversion
+gain, and the three steps must stand 1:2:3. The testbench of the channel runs the sequencer
+itself (in Icarus, through ngspice's d_cosim) and compares the second step with the gain under an
+external 1.6 uA source at every corner (test-mode gain row in the results).
 
 Layout
 ------
