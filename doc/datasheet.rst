@@ -207,7 +207,7 @@ are filtered at about 2 MHz to keep the mirror noise off the inputs.
 The servo loop crosses over at 33 to 130 kHz with at least 71.2 deg of phase margin (slow_cold,
 LO crest) at every corner and both LO extremes. After the supply ramp it settles to 1 % of a
 1.6 uA photodiode DC within 14.8 us (fast_hot), against 50 us allowed. Both figures come from
-the extracted core in the CI run of commit 3d67736. The integrator's capacitor returns to the
+the extracted core in the clean-clone .ci/run of commit 9da2283. The integrator's capacitor returns to the
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
 within 4.3 us of the supply ramp (slow_cold).
@@ -341,124 +341,17 @@ gradient can still unbalance them.
 Results
 -------
 
-This table holds the figures of the runs named in it, until the table generated from a complete
-sign-off run takes its place. Extracted figures have the core amplifier, the CMFB and the
-T-networks extracted and the other blocks schematic. The ``.ci/run`` figures come from one run on a
-clean clone of commit 3d67736. The schematic figures come from ``signoff sim ... --schematic`` of
-the same benches on commit 876de72, and the schematic start-up figure from runs of the same 8 us
-deck. A blank means that the view was not run.
+The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 9da2283
+(89 minutes on 8 cores), where signoff gave SIGNOFF PASS for core_amp, cmfb and tnet and SIGNOFF
+OPEN for the channel, whose only open item is the project's own gate-ripple row. The channel's
+rows run with the core amplifier, the CMFB and the T-networks extracted and the other blocks as
+schematics. The core_amp, cmfb and tnet rows come from those blocks alone, extracted. IIP3 and the
+model's agreement come from the real-number model with parameters from block runs at each
+corner. Each cell is the worst value at that corner over the LO extremes or the mismatch samples
+that the row runs. The schematic gives 10.32 kOhm at typical, 5.56 kOhm at fast_hot and 73.4 deg
+at slow_cold (``signoff sim ... --schematic`` on commit 876de72).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Extracted
-     - Schematic
-     - Where (extracted)
-     - Extracted run
-   * - Conversion gain, typical
-     - 4 kOhm min
-     - 10.64 kOhm
-     - 10.32 kOhm
-     - typical
-     - ``.ci/run``, 3d67736
-   * - Conversion gain, every corner
-     - 4 kOhm min
-     - 5.76 kOhm
-     - 5.56 kOhm
-     - fast_hot
-     - ``.ci/run``, 3d67736
-   * - Core loop phase margin, both LO extremes
-     - 50 deg min
-     - 62.9 deg
-     - 73.4 deg
-     - slow_cold, trough
-     - ``.ci/run``, 3d67736
-   * - Common-mode loop phase margin
-     - 50 deg min
-     - 77.6 deg
-     -
-     - fast
-     - ``.ci/run``, 3d67736
-   * - Start-up of the common mode, LO swing and IF tone (1 dB)
-     - 5 us max
-     - 4.3 us
-     - 4.5 us
-     - slow_cold
-     - ``.ci/run``, 3d67736
-   * - Gate headroom below vdd
-     - 0 mV min
-     - 257 mV
-     -
-     - slow
-     - ``.ci/run``, 3d67736
-   * - Triode margin
-     - 0 mV min
-     - 38 mV
-     -
-     - slow_cold
-     - ``.ci/run``, 3d67736
-   * - Supply rejection, DC to 20 MHz
-     - 34 dB min
-     - 36.6 dB
-     - 36.7 dB
-     - slow_cold
-     - ``.ci/run``, 3d67736
-   * - Supply rejection, 20 mismatch samples
-     - 34 dB min
-     - 36.6 dB
-     - 36.1 dB
-     - typical, sample 6
-     - ``.ci/run``, 3d67736
-   * - Test-mode gain error
-     - 10 % max
-     - 1.65 %
-     -
-     - fast
-     - ``make signoff``, 876de72
-   * - Input current noise at 100 MHz (.noise estimate)
-     - 8 pA/rtHz max
-     - 4.88 pA/rtHz
-     -
-     - typical, crest
-     - ``.ci/run``, 3d67736
-   * - Supply current, test mode off
-     - 12 mA max
-     - 6.98 mA
-     -
-     - typical
-     - ``.ci/run``, 3d67736
-   * - IF output offset, untrimmed
-     - reported
-     - 1.11 mV sigma
-     -
-     - 20 samples
-     - ``.ci/run``, 3d67736
-   * - IIP3, tones at 100 and 99.5 MHz, LO at 91 MHz (model)
-     - 5 uA min
-     - not built yet
-     -
-     -
-     -
-   * - Model against transistors, conversion gain
-     - 1 dB max
-     - not built yet
-     -
-     -
-     -
-   * - Sequencer bench and reset test
-     - no failures
-     - not built yet
-     -
-     -
-     -
-   * - Sequencer layout, routing and slack at both corners
-     - no violations, 0 ns min
-     - not built yet
-     -
-     -
-     -
+.. include:: results.rst
 
 The extracted mismatch run keeps one mismatch draw for each
 drawn finger of the input pairs, against one for each unit in the schematic, so it reads lower
@@ -466,8 +359,8 @@ offsets than the schematic.
 
 Two of the project's own figures remain open. The ripple on the triode gate drive is 0.55 V/V at
 fast_hot against a budget of 0.02 V/V (psrr bench, extracted), and the core tails' current moves
-76 to 97 %/V of supply up to 20 MHz against a budget of 10 %/V (``make core-tails``, schematic). Supply rejection meets its limit with both open, with 2.6 dB to spare
-at the worst corner.
+76 to 97 %/V of supply up to 20 MHz against a budget of 10 %/V (``make core-tails``, schematic).
+Supply rejection meets its limit with both open, with 2.6 dB to spare at the worst corner.
 
 Characteristic curves
 ---------------------

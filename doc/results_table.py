@@ -34,8 +34,13 @@ def rows_of(config):
 
 def worse(row, first, second):
     """The worse of two values under a row's limit: the lower against a minimum, the higher
-    against a maximum, and the higher for a reported row that has neither."""
-    if "min" in row and "max" not in row:
+    against a maximum, the one nearer its limit between a minimum and a maximum, and the higher
+    for a reported row that has neither."""
+    if "min" in row and "max" in row:
+        def margin(value):
+            return min(value - row["min"], row["max"] - value)
+        return first if margin(first) <= margin(second) else second
+    if "min" in row:
         return min(first, second)
     return max(first, second)
 
@@ -68,12 +73,12 @@ def number(value):
 
 
 def limit_text(row):
-    unit = row.get("unit", "")
+    unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
     if "min" in row:
-        parts.append(f"{row['min']:g} {unit} min")
+        parts.append(f"{row['min']:g}{unit} min")
     if "max" in row:
-        parts.append(f"{row['max']:g} {unit} max")
+        parts.append(f"{row['max']:g}{unit} max")
     return ", ".join(parts) if parts else "reported"
 
 

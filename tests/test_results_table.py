@@ -33,6 +33,12 @@ def test_worse_in_both_orders():
     assert results_table.worse(high, 2.0, 3.0) == results_table.worse(high, 3.0, 2.0) == 3.0
 
 
+def test_worse_between_two_limits_is_the_nearer_in_both_orders():
+    band = {"min": 45, "max": 120}
+    assert results_table.worse(band, 50.0, 83.0) == results_table.worse(band, 83.0, 50.0) == 50.0
+    assert results_table.worse(band, 118.0, 60.0) == results_table.worse(band, 60.0, 118.0) == 118.0
+
+
 def test_garbled_and_missing_values_fail():
     rows = os.path.join(CASES, "rows.toml")
     with pytest.raises(results_table.TableError):

@@ -75,13 +75,13 @@ its benches and its pass through the stock flow.
 ## Results
 
 The core amplifier, its CMFB and both T-networks are drawn (layout/draw.py) and every channel row
-runs on their extracted netlists, the rest on the schematic. The extracted figures come from one
-run of `.ci/run` on a clean clone of commit 3d67736 (61.5 minutes on 8 cores), where the
-testmode run at fast stopped at the bench's default 30-minute limit, which has since been raised
-to 90 minutes. Its fast figure (1.65 %) comes from an earlier `make signoff` on commit 876de72,
-whose other figures match the clean-clone run. The schematic figures beside them come from
-`signoff sim ... --schematic` of the same benches on commit 876de72, the start-up's from scratch
-runs of the 8 us deck. The worst corner is named; the corners are those of signoff/corners.toml.
+runs on their extracted netlists, the rest on the schematic. The figures come from one run of
+`.ci/run` on a clean clone of commit 9da2283 with an empty HOME (89 minutes on 8 cores, 521 CPU
+minutes): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia, whose only open
+item is the own row gate_supply_ripple on the pending list. The three planted faults were caught.
+The schematic figures beside them come from `signoff sim ... --schematic` of the same benches on
+commit 876de72, the start-up's from scratch runs of the 8 us deck. The worst corner is named; the
+datasheet (doc/results.rst) gives every row at every corner.
 
 | Row | Limit | Extracted core | Schematic | Where (extracted) | Status |
 |---|---|---|---|---|---|
@@ -94,32 +94,26 @@ runs of the 8 us deck. The worst corner is named; the corners are those of signo
 | triode margin | 0 mV min | 38 mV | | slow_cold | met |
 | supply rejection, DC to 20 MHz | 34 dB min | 36.6 dB | 36.7 dB | slow_cold | met |
 | supply rejection, 20 mismatch samples | 34 dB min | 36.6 dB | 36.1 dB | typical, sample 6 | met |
-| test-mode gain error | 10% max | 1.65% | | fast | met |
+| test-mode gain error, sequencer through d_cosim | 10% max | 0.40% | | fast | met |
 | input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.88 pA/rtHz | | typical, crest | met (stretch 5 met) |
 | supply current, test mode off | 12 mA max | 6.98 mA | | typical | met |
+| IIP3, model | 5 uA min | 41.3 uA | | slow_cold | met (stretch 10 met) |
+| model against transistors, conversion gain | 1 dB max | 0.31 dB | | fast | met |
+| sequencer bench failures, Icarus and Verilator | 0 max | 0 | | | met |
+| sequencer reset test, unknown outputs | 0 max | 0 | | | met |
+| routed sequencer, violations | 0 max | 0 | | | met |
+| sequencer slack, slow, 5% derate | 0 ns min | 0.42 ns | | | met |
+| sequencer slack, fast, 5% derate | 0 ns min | 0.18 ns | | | met |
 | IF output offset, untrimmed | reported | 1.11 mV sigma | | 20 samples | reported |
-| IIP3, model agreement | | not built yet | | | open |
-
-The test-mode figure comes from the former deck, whose test pins were fixed sources. The deck
-that takes them from the sequencer through d_cosim read 0.19 % at typical (commit c1f92cb), and
-has not been run at the other corners yet.
-
-| Test logic row | Limit | Result | Status |
-|---|---|---|---|
-| sequencer bench failures, Icarus and Verilator, around the model | 0 max | 0 | met |
-| sequencer reset test, unknown outputs | 0 max | 0 | met |
-| routed sequencer, violations after detailed routing | 0 max | 0 | met |
-| worst setup and hold slack at slow, 5 % derate | 0 ns min | 0.42 ns | met |
-| worst setup and hold slack at fast, 5 % derate | 0 ns min | 0.18 ns | met |
-
-The test logic figures come from `signoff sim` of the sequencer bench on commit e10189c and of the
-flow on commit 6cf4886.
 
 The conversion gain on the extracted core is 10.64, 11.65, 8.34, 14.69 and 5.76 kOhm at typical,
 slow, fast, slow_cold and fast_hot. At typical it rises with the gate drive amplitude VA at 10.29 kOhm
 per 100 mV from 32 to 148 mV (0.33 to 1.53 times the nominal 97 mV), but bends by 7 % over that
-span, so the straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted). The IF output offset is the differential DC at ifp and ifn in
-the dark, with no trim. The dc servo holds the core outputs near its own offset, which is why the
+span, so the straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted).
+The real-number model (model/susfmtia_model.sv), with parameters from block runs at each corner,
+reads 2 to 4 % above the transistors' conversion gain at every corner (0.14 to 0.31 dB), and its
+two-tone test gives IIP3 of 41.3 (slow_cold) to 77.6 uA (fast_hot). The IF output offset is the
+differential DC at ifp and ifn in the dark, with no trim. The dc servo holds the core outputs near its own offset, which is why the
 figure is far below the first cut's 34.5 mV. The conversion bench also prints the DC at the IF output with
 the photodiode's DC present (if_dc_mv, 0.46 mV at typical at 1.6 uA, extracted), and `make rated`
 prints it at the rated 2.4 uA. Note that the extracted mismatch figure keeps one mismatch draw for
@@ -132,7 +126,7 @@ integrator's saturation margin 28.4 mV at fast_hot and 111.7 mV in the worst of 
 20 mV), held gate-drive extremes within 2.0 % of the running swing. The gate ripple reads
 0.55 V/V at fast_hot against 0.02 V/V and stays open, and so does the core tails' supply
 sensitivity (76 to 97 %/V up to 20 MHz against 10 %/V, `make core-tails`). The drawn blocks pass
-DRC and LVS in their own configurations: core_amp (A0 50.7 to 83.3, 24,290 um2), cmfb
+DRC and LVS in their own configurations: core_amp (A0 49.6 to 83.4, 24,290 um2), cmfb
 (3,437 um2) and tnet (1,437 um2). Block runs outside CI are recorded in doc/runs.
 
 ## Use
@@ -155,15 +149,19 @@ writes the core's extraction with its tail fingers merged, which the channel sim
 `make plots` draws doc/plots/layout_*.png from the built GDS. `make curves` runs the benches behind
 the datasheet's curves on the extracted channel and draws them into doc/plots. `make flow` runs
 the sequencer through the stock flow and prints its routing violations and worst slacks.
+`make model-params` writes the model's committed default parameters (model/model_params.svh)
+from the block runs at typical, `make two-tone` draws the model's two-tone test, and
+`make results` writes doc/results.rst from the values that `make signoff` leaves.
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the hierarchy susfmtia.spice |
+| model/ | the real-number model, its testbenches and its committed default parameters |
 | rtl/ | the production-test sequencer |
 | tb/ | the sequencer's benches, the d_cosim wrapper and their run script |
 | flow/ | the stock flow's configuration, constraints, run script and report reader |
-| benches/ | ngspice decks, the shared bench fixture and the measurement script |
+| benches/ | ngspice decks, the shared bench fixture, the measurement script, and the model's command bench with its block decks (benches/model) |
 | layout/ | the layout script, the plot script and the finger merge of the core's extraction |
 | signoff/ | the configurations, the locked limits and corners, the pending list |
-| doc/ | datasheet and its plot script, design notes, design review, recorded block runs |
+| doc/ | datasheet, its results table and plot scripts, design notes, design review, recorded block runs |
 | tests/ | tests of the measurement, merge and report code, their cases, and the planted faults |
