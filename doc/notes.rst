@@ -765,6 +765,20 @@ The figure moves by 0.035 percentage points, so the deck keeps 40 ps. The former
 measured code 10 from 300 ns after test_en rose, read 1.24 % at typical in the CI run of commit
 3d67736.
 
+CI time
+-------
+
+The clean-clone ``.ci/run`` of commit 9da2283 took 89 minutes on 8 cores (521 CPU minutes). The
+channel's rows took 61 minutes and its three faults 28 minutes after them, because signoff
+reruns the LO limiter fault's conversion row at every corner two at a time (about 9 minutes a
+run). The longest single runs were the test-mode deck at fast (about 35 minutes, 2.3 us of
+transient with the sequencer in d_cosim), the start-up deck (about 23 minutes at slow_cold) and
+the model bench (about 12 minutes a corner, most of it the transistors' conversion deck). The
+test-mode deck runs at a 40 ps maximum step, which moved its figure by 0.035 percentage points
+against 20 ps at typical. The conversion deck still runs at 20 ps. The same comparison on the
+conversion deck, which the conversion, model and fault runs all use, is the next step towards
+the 30 minutes aimed at; it was not run.
+
 Simulator checks
 ----------------
 
