@@ -50,31 +50,31 @@ lo-sweep: extract
 	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep -j $(JOBS) --corner typical --at loamp=0.2,0.4,0.6 --out build/lo_sweep_amplitude | tee build/lo_sweep_amplitude.log
 	$(SIGNOFF) sim signoff/susfmtia.toml lo_sweep -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/lo_sweep_corners | tee build/lo_sweep_corners.log
 	$(SIGNOFF) sim signoff/susfmtia.toml lo_psrr -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/lo_psrr | tee build/lo_psrr.log
-	$(PYTHON) doc/tabulate.py "LO driver block runs" "make lo-sweep" build/lo_sweep_amplitude.log build/lo_sweep_corners.log build/lo_psrr.log > doc/runs/lo_sweep.rst
+	$(PYTHON) doc/tabulate.py "LO driver block runs" "make lo-sweep" build/lo_sweep_amplitude.log build/lo_sweep_corners.log build/lo_psrr.log > build/lo_sweep.rst && mv build/lo_sweep.rst doc/runs/lo_sweep.rst
 
 ifbuf-sweep: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml ifbuf_ac -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/ifbuf | tee build/ifbuf.log
-	$(PYTHON) doc/tabulate.py "IF buffer block runs" "make ifbuf-sweep" build/ifbuf.log > doc/runs/ifbuf_sweep.rst
+	$(PYTHON) doc/tabulate.py "IF buffer block runs" "make ifbuf-sweep" build/ifbuf.log > build/ifbuf_sweep.rst && mv build/ifbuf_sweep.rst doc/runs/ifbuf_sweep.rst
 
 injector-sweep: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical --at code=1,2,3 --out build/injector_codes | tee build/injector_codes.log
 	$(SIGNOFF) sim signoff/susfmtia.toml injector_dc -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/injector_corners | tee build/injector_corners.log
-	$(PYTHON) doc/tabulate.py "Injector and bias block runs" "make injector-sweep" build/injector_codes.log build/injector_corners.log > doc/runs/injector_sweep.rst
+	$(PYTHON) doc/tabulate.py "Injector and bias block runs" "make injector-sweep" build/injector_codes.log build/injector_corners.log > build/injector_sweep.rst && mv build/injector_sweep.rst doc/runs/injector_sweep.rst
 
 # the core tails' current per volt of supply, read from device terms that only the schematic has
 core-tails:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml core_block --schematic -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/core_block | tee build/core_block.log
-	$(PYTHON) doc/tabulate.py "Core amplifier block runs" "make core-tails" build/core_block.log > doc/runs/core_block.rst
+	$(PYTHON) doc/tabulate.py "Core amplifier block runs" "make core-tails" build/core_block.log > build/core_block.rst && mv build/core_block.rst doc/runs/core_block.rst
 
 # the rated 2.4 ua input and the injector's third step, where the output swing is largest
 rated: extract build/cosim/sequencer.vvp
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml conversion -j $(JOBS) --corner typical,slow_cold --at ipd_rf=2.4e-6 --out build/rated_conversion | tee build/rated_conversion.log
 	$(SIGNOFF) sim signoff/susfmtia.toml testmode -j $(JOBS) --corner typical,slow_cold --at last_step=3 --out build/rated_testmode | tee build/rated_testmode.log
-	$(PYTHON) doc/tabulate.py "Rated input runs" "make rated" build/rated_conversion.log build/rated_testmode.log > doc/runs/rated.rst
+	$(PYTHON) doc/tabulate.py "Rated input runs" "make rated" build/rated_conversion.log build/rated_testmode.log > build/rated.rst && mv build/rated.rst doc/runs/rated.rst
 
 # conversion gain against the gate drive amplitude at typical, and its straight line
 K1_STEPS ?= -50e-6,-35e-6,-20e-6,0,20e-6,40e-6
@@ -92,7 +92,7 @@ crossings:
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim benches/crossings.toml loop servo_loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
-	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > doc/runs/crossings.rst
+	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > build/crossings.rst && mv build/crossings.rst doc/runs/crossings.rst
 
 # the model's committed default parameters, from the block runs at typical
 model-params: extract
