@@ -67,6 +67,22 @@ def run(command, work, log):
     return result.stdout
 
 
+def override(lines, params):
+    """The deck's lines with the given parameters taken out of its own .param lines, so that the
+    values set ahead of them hold and every other parameter keeps its default."""
+    kept = []
+    for line in lines:
+        if line.lower().startswith(".param") and params:
+            words = line.split()[1:]
+            left = [word for word in words if word.split("=")[0] not in params]
+            if not left:
+                continue
+            if len(left) < len(words):
+                line = ".param " + " ".join(left)
+        kept.append(line)
+    return kept
+
+
 def spice(deck, work, params=None, name=None):
     """Run one block deck with the corner's header and netlist; its figures and the folder it ran in."""
     header, netlist, _, _ = environment()
@@ -77,8 +93,7 @@ def spice(deck, work, params=None, name=None):
     os.makedirs(folder, exist_ok=True)
     text = [lines[0], f".include {header}", f".include {netlist}"]
     text += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
-    body = [line for line in lines[1:] if not (params and line.startswith(".param") and any(f"{key}=" in line for key in params))]
-    text += body
+    text += override(lines[1:], params or {})
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")

@@ -188,3 +188,9 @@ def test_tone_fit_fails_on_a_short_window():
     time = numpy.arange(0, 1e-8, 1e-9)
     with pytest.raises(model.BenchError):
         model.tone_fit(time, numpy.zeros(len(time)), [9e6, 9.5e6], 0.5e-6, 2.5e-6)
+
+
+def test_override_takes_out_only_the_given_parameters():
+    lines = [".param vgs=0.3 other=2", "x1 a b c", ".param force=0", ".PARAM sense=1"]
+    assert model.override(lines, {"vgs": 0.4, "force": 1}) == [".param other=2", "x1 a b c", ".PARAM sense=1"]
+    assert model.override(lines, {}) == lines

@@ -1,5 +1,5 @@
 core amplifier for the model: open-loop gain, input capacitance and output limit under its real load
-.param vgs=0.3 vcmc=0.55
+.param vgs=0.3
 
 vsup vdd 0 {vdd}
 xcore inpc innc outp outn cmc ibcore vdd 0 core_amp

@@ -1,5 +1,4 @@
 lo driver for the model: gate drive with the bench's lo, loaded by both t-networks
-.param settle=400n
 
 xdut lo tmid vg ib vdd 0 lo_driver
 vsup vdd 0 {vdd}
