@@ -3,9 +3,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT := $(PDK_ROOT)/ihp-sg13g2
+KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
 
-.PHONY: all gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results k1-sweep flow clean
+.PHONY: all pdk gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results k1-sweep flow clean
 
 all: test
 
@@ -21,8 +22,14 @@ build/cosim/sequencer.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
+# KLayout hides the layout script's own message and returns 0 when the kit is missing
+pdk:
+	@for folder in libs.tech/klayout/python libs.tech/ngspice/models libs.tech/magic; do \
+	  test -d "$(KIT)/$$folder" || { echo "error: the IHP SG13G2 PDK is not under PDK_ROOT='$(PDK_ROOT)' ($(KIT)/$$folder is missing)" >&2; exit 1; }; \
+	done
+
 # drawn cells, built from the script and never committed
-gds:
+gds: pdk
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py
 	@for cell in tnet cmfb core_amp; do test -s build/gds/$$cell.gds || { echo "error: build/gds/$$cell.gds was not written" >&2; exit 1; }; done
 
@@ -30,7 +37,7 @@ gds:
 extract: gds
 	$(SIGNOFF) extract signoff/core_amp.toml core_amp
 	mkdir -p build/merged
-	$(PYTHON) layout/merge_fingers.py build/extracted/core_amp.spice build/merged/core_amp.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/core_amp.spice build/merged/core_amp.spice --schematic cells/core_amp.spice
 
 plots: gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
@@ -64,7 +71,7 @@ injector-sweep: extract
 	$(PYTHON) doc/tabulate.py "Injector and bias block runs" "make injector-sweep" build/injector_codes.log build/injector_corners.log > build/injector_sweep.rst && mv build/injector_sweep.rst doc/runs/injector_sweep.rst
 
 # the core tails' current per volt of supply, read from device terms that only the schematic has
-core-tails:
+core-tails: pdk
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml core_block --schematic -j $(JOBS) --corner typical,slow,fast,slow_cold,fast_hot --out build/core_block | tee build/core_block.log
 	$(PYTHON) doc/tabulate.py "Core amplifier block runs" "make core-tails" build/core_block.log > build/core_block.rst && mv build/core_block.rst doc/runs/core_block.rst
@@ -88,7 +95,7 @@ k1-sweep: extract
 
 # each block's shortest bench at the corners that cross the specification's ranges
 CROSSINGS := --corner ss_hot_bcs,ff_cold_wcs -j $(JOBS)
-crossings:
+crossings: pdk
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim benches/crossings.toml loop servo_loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log

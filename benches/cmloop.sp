@@ -8,9 +8,11 @@ susfmtia output common-mode loop gain
 
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn inp inn fbp fbn vdd 0 susfmtia_open
 
-* common-mode loop probe, zero at dc
+* common-mode loop probe, zero at dc: a voltage and a current injection, run one at a time
 vprp fbp ampp dc 0 ac 0.5
 vprn fbn ampn dc 0 ac 0.5
+izp 0 fbp dc 0 ac 0
+izn 0 fbn dc 0 ac 0
 
 * lo held at the trough through 50 ohm
 vlo los 0 dc {vdd*5/8+0.4*lo_extreme}
@@ -24,6 +26,14 @@ echo "output_cm_mv = $&cm"
 echo "vcm_mv = $&vcm"
 ac dec 40 10k 10g
 let loop = -(v(ampp) + v(ampn)) / (v(fbp) + v(fbn))
-wrdata cmloop.txt loop
+wrdata cmloop_v.txt loop
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac dec 40 10k 10g
+let core = -i(vprp) - i(vprn)
+let loop = -core / (1 + core)
+wrdata cmloop_i.txt loop
 .endc
 .end

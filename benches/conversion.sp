@@ -5,7 +5,7 @@ susfmtia conversion gain, 100 mhz to 10 mhz at 1.6 ua
 .param ramp=0 supply_ac=0 dark=15.5n ipd_ac=0 ipd_rf=1.6u ipd_phase=0
 .param ipd_dc={ipd_rf}
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
-.param lo_amp=0.4
+.param lo_amp=0.4 max_step=160p
 
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
 
@@ -14,7 +14,8 @@ vlo los 0 dc 0 sin(0 {lo_amp} 90e6)
 rlo los loc 50
 clo loc lo 10p
 
-.tran 20p 600n 0 20p
+.save v(ifp) v(ifn)
+.tran {max_step} 600n 0 {max_step}
 .control
 run
 wrdata conversion.txt v(ifp)-v(ifn)

@@ -12,15 +12,23 @@ vlo los 0 dc 0 sin(0 {lo_amp} 90e6)
 rlo los loc 50
 clo loc lo 10p
 
+* copy of the shunt device, biased as it is through buffers that load neither vg nor tmid,
+* with 5 mv across it, because m1 sits near vds = 0 where the driver's saturated replica does not
+egate gcopy 0 xdut.xch.vg 0 1
+esource scopy 0 xdut.xch.tmid 0 1
+vdrain dcopy scopy dc 5m
+xm1copy dcopy gcopy scopy 0 sg13_lv_nmos w=6u l=0.5u ng=2
+
 .control
-* vth of the shunt device, read from the driver's replica, which has its length and source potential
 op
-let vth = @n.xdut.xch.xlo.xreplica.nsg13_lv_nmos[vth]
+let vth = @n.xm1copy.nsg13_lv_nmos[vth]
 set vth = $&vth
 let vth_mv = 1000 * vth
-echo "replica_vth_mv = $&vth_mv"
+let replica_mv = 1000 * @n.xdut.xch.xlo.xreplica.nsg13_lv_nmos[vth]
+echo "shunt_vth_mv = $&vth_mv"
+echo "replica_vth_mv = $&replica_mv"
 
-tran 20p 500n 0 20p
+tran 40p 400n 0 40p
 let threshold = 0 * time + $vth
 wrdata lodrive.txt v(xdut.xch.vg) v(xdut.xch.xt.tp) v(xdut.xch.xt.tn) v(xdut.xch.tmid) v(vdd) threshold
 .endc

@@ -8,9 +8,11 @@ susfmtia differential loop gain at the lo extremes
 
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn inp inn fbp fbn vdd 0 susfmtia_open
 
-* loop probe, zero at dc
+* loop probe, zero at dc: a voltage and a current injection at the break, run one at a time
 vprp fbp ampp dc 0 ac 0.5
 vprn fbn ampn dc 0 ac 0.5 180
+izp 0 fbp dc 0 ac 0
+izn 0 fbn dc 0 ac 0 180
 
 * lo held through 50 ohm 0.4 v beyond its on-chip bias of 5/8 vdd, so the limiter switches fully;
 * the transient runs the lo at 0.4 v peak to find the gate drive's own swing
@@ -36,17 +38,26 @@ set crest = $&crest
 
 * gate swing with the lo running, beside the held extremes
 alter vlox dc = 0
-tran 20p 160n 0 20p
+tran 40p 160n 0 40p
 let held_trough = 0 * time + $trough / 1000
 let held_crest = 0 * time + $crest / 1000
 wrdata drive.txt v(xdut.vg)-v(xdut.tmid) held_trough held_crest
 echo "drive_trough_mv = $trough"
 echo "drive_crest_mv = $crest"
 
-* loop gain at this run's extreme
+* return ratios at this run's extreme, voltage then current
 alter vlox dc = $held
 ac dec 40 100k 10g
 let loop = -(v(ampp) - v(ampn)) / (v(fbp) - v(fbn))
-wrdata loop.txt loop
+wrdata loop_v.txt loop
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac dec 40 100k 10g
+* the core's current into the break, against the current that goes on into its load
+let core = i(vprn) - i(vprp)
+let loop = -core / (1 + core)
+wrdata loop_i.txt loop
 .endc
 .end

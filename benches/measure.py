@@ -3,7 +3,7 @@
 
     measure.py tone   FILE --freq F --start T --periods N [--column K] [--name X] [--scale S] [--divide A]
     measure.py swing  FILE --freq F --start T --periods N [--column K] [--name X] [--scale S]
-    measure.py margin FILE [--name X]
+    measure.py margin VOLTAGE CURRENT [--name X]
     measure.py settle FILE --start T --tolerance V [--column K] [--name X] [--scale S]
     measure.py mean   FILE --freq F --start T --periods N [--column K] [--name X] [--scale S]
     measure.py startup FILE --start T --tolerance V --freq F --share R [--tone-freq F2 --decibels D]
@@ -18,7 +18,10 @@ differential IF output (column 3): settle_us is the latest of the common mode se
 within the tolerance, the gate drive's swing over each period of F settling within the
 share R of its last value, and the IF tone's amplitude over each period of F2 (10 MHz)
 settling within D (1 dB) of its last value. recover gives the time after T from which
-the value stays within the share R of its largest excursion from its final value. psrr reads, from each AC run, the differential output and the gate drive per
+the value stays within the share R of its largest excursion from its final value.
+margin reads the return ratio of a voltage injection (Tv) and of a current injection (Ti)
+at the same break, and combines them as T = (Tv Ti - 1) / (Tv + Ti + 2), which holds
+whatever the impedances on either side of the break. psrr reads, from each AC run, the differential output and the gate drive per
 volt of supply (columns 1 and 2), and gives the worst rejection up to F (20 MHz)
 over all runs, where it falls, and the largest gate-drive ripple. testmode reads the IF output (column 1) and the injector current (column 2):
 the gain with external injection of amplitude A in the window from T, against the
@@ -115,6 +118,28 @@ def margin(freq, loop):
         if worst is None or degrees < worst[0]:
             worst = (degrees, crossing)
     return worst
+
+
+def combine(voltage, current):
+    """Return ratio T from the voltage and current injection ratios Tv and Ti at one break.
+
+    (Tv + 1) / (Ti + 1) is the ratio of the impedances on either side of the break, which has
+    no negative real part at the lowest frequency, where both sides are resistive or
+    capacitive. A negative one means that the current injection's sign is reversed."""
+    voltage, current = numpy.asarray(voltage), numpy.asarray(current)
+    if voltage.shape != current.shape or voltage.size < 3:
+        raise MeasureError("the voltage and current injections need the same frequencies")
+    if numpy.real(voltage[0]) <= 1:
+        raise MeasureError(f"the voltage injection's ratio is {voltage[0]:.3g} at the lowest frequency, "
+                           "where negative feedback gives a large positive value")
+    ratio = (voltage[0] + 1) / (current[0] + 1)
+    if numpy.real(ratio) < -1e-3 * abs(ratio):
+        raise MeasureError(f"the impedance ratio across the break is {ratio:.3g} at the lowest frequency, "
+                           "so the current injection's sign is reversed")
+    denominator = voltage + current + 2
+    if numpy.any(numpy.abs(denominator) < 1e-9):
+        raise MeasureError("Tv + Ti + 2 vanishes, so the two injections do not belong to one loop")
+    return (voltage * current - 1) / denominator
 
 
 def settle(time, value, start, tolerance):
@@ -275,7 +300,7 @@ def figures(arguments, time, values):
 
 
 def read_loop(path):
-    """freq, real and imaginary parts of T from a wrdata file of an AC run."""
+    """freq and the complex ratio from a wrdata file of an AC run."""
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -311,6 +336,18 @@ def main(argv=None):
               "testmode": ("external", "start", "second", "periods"), "psrr": (), "lodrive": ("start",),
               "drive": ("freq", "start", "periods")}[arguments.kind]
     try:
+        if arguments.kind == "margin":
+            if len(arguments.file) != 2:
+                raise MeasureError("margin reads the voltage injection's file and the current injection's file")
+            (freq, voltage), (current_freq, current) = read_loop(arguments.file[0]), read_loop(arguments.file[1])
+            if freq.shape != current_freq.shape or numpy.any(numpy.abs(freq / current_freq - 1) > 1e-9):
+                raise MeasureError("the two injections were not run at the same frequencies")
+            degrees, crossing = margin(freq, combine(voltage, current))
+            voltage_degrees, _ = margin(freq, voltage)
+            print(f"{arguments.name or 'phase_margin_deg'} = {degrees:.4g}")
+            print(f"crossover_mhz = {crossing / 1e6:.4g}")
+            print(f"voltage_margin_deg = {voltage_degrees:.4g}")
+            return 0
         if len(arguments.file) > 1 and arguments.kind != "psrr":
             raise MeasureError(f"{arguments.kind} reads one file")
         if arguments.kind == "psrr":
@@ -327,12 +364,6 @@ def main(argv=None):
         for key in needed:
             if getattr(arguments, key) is None:
                 raise MeasureError(f"{arguments.kind} needs --{key}")
-        if arguments.kind == "margin":
-            degrees, crossing = margin(*read_loop(arguments.file))
-            name = arguments.name or "phase_margin_deg"
-            print(f"{name} = {degrees:.4g}")
-            print(f"crossover_mhz = {crossing / 1e6:.4g}")
-            return 0
         if arguments.kind in ("startup", "lodrive", "drive", "testmode"):
             time, *values = vectors(arguments.file, {"startup": 3, "lodrive": 6, "drive": 3, "testmode": 2}[arguments.kind])
             for name, figure in figures(arguments, time, values):

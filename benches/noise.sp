@@ -13,6 +13,9 @@ vlo los lox dc {vdd*5/8} sin({vdd*5/8} 0.4 90e6)
 vlox lox 0 dc {lo_extreme*0.4}
 rlo los lo 50
 
+* kept on the sparse solver, because klu has no noise analysis
+.options sparse
+
 * the clocked circuit's noise is an estimate: .noise at a held gate drive, referred to the
 * photodiode current at the core outputs, ahead of the if filter
 .control
@@ -32,7 +35,7 @@ set crest = $&crest
 
 * gate swing with the lo running, beside the held extremes
 alter vlox dc = 0
-tran 20p 160n 0 20p
+tran 40p 160n 0 40p
 let held_trough = 0 * time + $trough / 1000
 let held_crest = 0 * time + $crest / 1000
 wrdata drive.txt v(xdut.xch.vg)-v(xdut.xch.tmid) held_trough held_crest

@@ -9,9 +9,11 @@ susfmtia dc servo loop gain at the lo extremes
 * core loop closed, servo loop opened at its sense inputs
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn outp outn outp outn inp inn senp senn vdd 0 susfmtia_open
 
-* loop probe, zero at dc
+* loop probe, zero at dc: a voltage and a current injection, run one at a time
 vprp senp outp dc 0 ac 0.5
 vprn senn outn dc 0 ac 0.5 180
+izp 0 senp dc 0 ac 0
+izn 0 senn dc 0 ac 0 180
 
 * lo held through 50 ohm beyond its on-chip bias, as in the core loop deck
 vlo los lox dc {vdd*5/8}
@@ -25,6 +27,14 @@ let gate = 1000 * (v(xdut.vg) - v(xdut.tmid))
 echo "gate_drive_mv = $&gate"
 ac dec 40 10 100e6
 let loop = -(v(outp) - v(outn)) / (v(senp) - v(senn))
-wrdata servo_loop.txt loop
+wrdata servo_loop_v.txt loop
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac dec 40 10 100e6
+let core = i(vprn) - i(vprp)
+let loop = -core / (1 + core)
+wrdata servo_loop_i.txt loop
 .endc
 .end

@@ -12,8 +12,10 @@ vlo los 0 dc 0 sin(0 {lo_amp} 90e6)
 rlo los loc 50
 clo loc lo 10p
 
-* every node starts at 0 v and the supply and reference ramp from 0 in 1 us
-.tran 100p 8u 0 100p uic
+* every node starts at 0 v and the supply and reference ramp from 0 in 1 us; the run ends 2 us
+* past the 5 us bound, so a settling time beyond the bound is still read rather than cut off
+.save v(xdut.outp) v(xdut.outn) v(xdut.xch.vg) v(xdut.xch.tmid) v(ifp) v(ifn)
+.tran 100p 7u 0 100p uic
 .control
 run
 wrdata startup.txt (v(xdut.outp)+v(xdut.outn))/2 v(xdut.xch.vg)-v(xdut.xch.tmid) v(ifp)-v(ifn)

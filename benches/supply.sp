@@ -14,7 +14,8 @@ clo loc lo 10p
 
 * the bench's own reference and photodiode sources also hang on vdd, so the chip's
 * current is taken as vdd's total less the 10 ua reference source
-.tran 20p 300n 0 20p
+.save i(vsup)
+.tran 40p 300n 0 40p
 .control
 run
 meas tran idd avg i(vsup) from=100n to=300n

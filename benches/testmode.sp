@@ -10,9 +10,9 @@ susfmtia test-mode gain against external injection
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn outp outn outp outn injp inn outp outn vdd 0 susfmtia_open
 vinj injp inp dc 0
 
-* external 1.6 ua tone with 1.6 ua dc until 600 ns; the second tone cancels the first from there,
-* and the dc steps off, while the sequencer raises test_en and the tester starts the rf clock
-iext_dc 0 pd pwl(0 1.6u 600n 1.6u 620n 0)
+* external 1.6 ua tone until 600 ns, where the second tone cancels it while the sequencer raises
+* test_en and the tester starts the rf clock. The tone carries no dc, so the servo settles dark at
+* the operating point and test_en holds the dark correction, as in production test.
 iext_rf 0 pd sin(0 1.6u 100e6)
 iext_off 0 pd sin(0 1.6u 100e6 600n 0 180)
 
@@ -38,6 +38,7 @@ apins [tend a1d a0d] [ten a1x a0x] pins
 .model pins dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 * steps of 1 us from 600 ns, each window 400 ns into its step; last_step=3 runs on to code 11
+.save v(ifp) v(ifn) i(vinj)
 .tran {max_step} {last_step*1u+310n} 0 {max_step}
 .control
 run

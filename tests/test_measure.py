@@ -290,10 +290,13 @@ def test_command_garbled_file_fails():
     assert done.stdout == ""
 
 
-def test_command_truncated_file_fails():
-    done = run("margin", CASES / "truncated_loop.txt")
-    assert done.returncode != 0
-    assert done.stdout == ""
+def test_command_truncated_file_fails(tmp_path):
+    freq = numpy.logspace(3, 10, 800)
+    good = write_loop(tmp_path / "loop_i.txt", freq, loop_gain(freq, 100, [1e6]))
+    for order in ((CASES / "truncated_loop.txt", good), (good, CASES / "truncated_loop.txt")):
+        done = run("margin", *order)
+        assert done.returncode != 0
+        assert done.stdout == ""
 
 
 def test_command_missing_argument_fails(tmp_path):
@@ -303,16 +306,81 @@ def test_command_missing_argument_fails(tmp_path):
     assert done.returncode != 0
 
 
-def test_command_margin_file(tmp_path):
-    freq = numpy.logspace(3, 10, 800)
-    value = loop_gain(freq, 100, [1e6])
-    path = tmp_path / "loop.txt"
+def write_loop(path, freq, value):
     numpy.savetxt(path, numpy.column_stack([freq, value.real, value.imag]))
-    done = run("margin", path)
+    return path
+
+
+def injections(freq, loop, ratio):
+    # voltage and current injection ratios at a break with source-to-load impedance ratio
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    return voltage, current
+
+
+def test_command_margin_files(tmp_path):
+    freq = numpy.logspace(3, 10, 800)
+    voltage, current = injections(freq, loop_gain(freq, 100, [1e6]), 0.2)
+    done = run("margin", write_loop(tmp_path / "loop_v.txt", freq, voltage), write_loop(tmp_path / "loop_i.txt", freq, current))
     assert done.returncode == 0
     lines = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     assert float(lines["phase_margin_deg"]) == pytest.approx(90.6, abs=0.5)
     assert float(lines["crossover_mhz"]) == pytest.approx(100, rel=0.02)
+
+
+def test_combined_margin_where_voltage_alone_reads_high():
+    freq = numpy.logspace(3, 10, 2000)
+    loop = loop_gain(freq, 100, [1e6, 100e6])
+    exact, crossing = measure.margin(freq, loop)
+    voltage, current = injections(freq, loop, 0.2)
+    assert measure.margin(freq, voltage)[0] - exact > 5
+    for first, second in ((voltage, current), (current, voltage)):
+        degrees, found = measure.margin(freq, measure.combine(first, second))
+        assert degrees == pytest.approx(exact, abs=0.1)
+        assert found == pytest.approx(crossing, rel=1e-3)
+
+
+def test_combined_margin_with_capacitive_load():
+    freq = numpy.logspace(3, 10, 2000)
+    loop = loop_gain(freq, 100, [1e6, 100e6])
+    exact, crossing = measure.margin(freq, loop)
+    voltage, current = injections(freq, loop, 0.2j * freq / crossing)
+    degrees, _ = measure.margin(freq, measure.combine(voltage, current))
+    assert degrees == pytest.approx(exact, abs=0.1)
+
+
+def test_combined_margin_current_sign_reversed_fails():
+    freq = numpy.logspace(3, 10, 2000)
+    voltage, current = injections(freq, loop_gain(freq, 100, [1e6, 100e6]), 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.combine(voltage, -current)
+
+
+def test_combined_margin_needs_matching_runs():
+    freq = numpy.logspace(3, 10, 2000)
+    voltage, current = injections(freq, loop_gain(freq, 100, [1e6, 100e6]), 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.combine(voltage, current[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.combine(-voltage, current)
+
+
+def test_command_margin_missing_current_file_fails(tmp_path):
+    freq = numpy.logspace(3, 10, 800)
+    voltage, _ = injections(freq, loop_gain(freq, 100, [1e6]), 0.2)
+    path = write_loop(tmp_path / "loop_v.txt", freq, voltage)
+    for arguments in ((path,), (path, tmp_path / "none.txt")):
+        done = run("margin", *arguments)
+        assert done.returncode != 0
+        assert done.stdout == ""
+
+
+def test_command_margin_needs_same_frequencies(tmp_path):
+    freq = numpy.logspace(3, 10, 800)
+    voltage, current = injections(freq, loop_gain(freq, 100, [1e6]), 0.2)
+    done = run("margin", write_loop(tmp_path / "loop_v.txt", freq, voltage),
+               write_loop(tmp_path / "loop_i.txt", freq * 1.01, current))
+    assert done.returncode != 0
 
 
 # triode margin and gate headroom

@@ -98,7 +98,10 @@ def test_loop_margin_from_the_waveform_agrees_with_the_printed_one(tmp_path):
     assert 45 < exact < 60
     for extreme in (-1, 1):
         run = make_run(tmp_path, "loop", "loop", f"typical_lo_extreme_{extreme}.0", post_log=f"phase_margin_deg = {exact:.4g}\n")
-        numpy.savetxt(run / "loop.txt", numpy.column_stack([freq, gain.real, gain.imag]))
+        # injections at a break whose source-to-load impedance ratio is 0.2
+        voltage, current = gain * 1.2 + 0.2, gain * 6 + 5
+        numpy.savetxt(run / "loop_v.txt", numpy.column_stack([freq, voltage.real, voltage.imag]))
+        numpy.savetxt(run / "loop_i.txt", numpy.column_stack([freq, current.real, current.imag]))
     found = curves.loop(tmp_path, ["typical"])
     assert found["typical", -1][2] == pytest.approx(exact)
     (run / "post.log").write_text(f"phase_margin_deg = {exact / 2:.4g}\n")

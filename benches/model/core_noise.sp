@@ -26,6 +26,9 @@ xt inp outn inn outp vg tmid 0 tnet
 evg vg vgx tmid 0 1
 vgate vgx 0 dc {vgs}
 
+* kept on the sparse solver, because klu has no noise analysis
+.options sparse
+
 .control
 set num_threads=1
 noise v(outp, outn) ipd lin 1 100e6 100e6

@@ -15,7 +15,7 @@ xt q q q q vg tmid 0 tnet
 
 .control
 set num_threads=1
-tran 20p 700n
+tran 40p 630n
 wrdata lo_drive.txt v(vg)-v(tmid)
 .endc
 .end
