@@ -4,7 +4,7 @@ susfmtia supply current in operation, test mode off
 .include test_pins.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_dc=1.6u ipd_ac=0 ipd_rf=1.6u ipd_phase=0
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
-.param lo_amp=0.4
+.param lo_amp=0.4 max_step=160p
 
 xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
 
@@ -15,7 +15,7 @@ clo loc lo 10p
 * the bench's own reference and photodiode sources also hang on vdd, so the chip's
 * current is taken as vdd's total less the 10 ua reference source
 .save i(vsup)
-.tran 40p 300n 0 40p
+.tran {max_step} 300n 0 {max_step}
 .control
 run
 meas tran idd avg i(vsup) from=100n to=300n

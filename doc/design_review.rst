@@ -235,3 +235,115 @@ circuit was drawn. Findings 10 to 14 come from the first cut, 15 to 19 from the 
 
 The tnet cell holds both halves of the T-network, so that their resistors can be interdigitated
 in one array. Its nets and devices are those of the plan, so the change was not reviewed again.
+
+Findings on the landed channel
+------------------------------
+
+A third review read the landed netlists, benches, measurement code and notes, made its own runs,
+and tried the project from a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Supply rejection with mismatch was run at typical alone. At slow_cold the worst of 20
+       samples reads 29 dB, every failing sample lit at the crest near 0.3 MHz.
+     - serious
+     - The mismatch run is held at every corner. The design fix (servo sinks against the inputs'
+       vdd/4 ripple, or the core tails) is open.
+     - supply_rejection_mismatch at every corner, on the pending list where it misses.
+   * - 21
+     - A voltage-only loop probe reads about 9 deg high, because the core's output impedance is
+       0.17 to 0.20 of its load's near crossover.
+     - serious
+     - loop, cmloop and servo_loop inject a voltage and a current at the break in two AC runs and
+       combine them as T = (Tv Ti - 1) / (Tv + Ti + 2) (benches/measure.py, with tests of a known
+       T at a source-to-load ratio of 0.2, both orders, the current's sign reversed and a missing
+       file).
+     - phase_margin, cm_phase_margin and servo_phase_margin at every corner. Each run also prints
+       the voltage-only figure beside the combined one.
+   * - 22
+     - The testmode bench held the servo's lit correction, so the test windows ran with the
+       wrong DC through the T-networks.
+     - serious
+     - The external tone carries no DC, so the servo settles dark at the operating point and
+       test_en holds the dark correction, as in production test.
+     - test_mode_gain at every corner.
+   * - 23
+     - The triode margin used the saturated replica's threshold, 16 to 56 mV below M1's own.
+     - minor
+     - lodrive reads the threshold of a bench copy of M1 whose gate follows vg and whose source
+       follows tmid through buffers, with 5 mV across it.
+     - lo_triode_margin at every corner, and lodrive at the ff, 0 C, wcs, 1.26 V crossing.
+   * - 24
+     - The LO driver's current sources and cascodes leave saturation at slow and fast_hot.
+     - minor
+     - Open: headroom for the cascode bias and the top source at 1.14 V, with an own saturation
+       row.
+     - Not built yet; gate_supply_ripple stays on the pending list.
+   * - 25
+     - With PDK_ROOT on an empty folder the make targets fail with messages that never name the
+       kit.
+     - minor
+     - The Makefile's pdk target checks the kit's folders before anything is drawn or simulated
+       and names PDK_ROOT.
+     - tests/test_makefile.py runs `make gds` and `make signoff` with PDK_ROOT on an empty folder.
+   * - 26
+     - CI took 521 CPU minutes, which a 2-core machine cannot finish within 120 minutes.
+     - serious
+     - The core's extraction merged into the schematic's units, KLU for transient and AC decks,
+       steps and run lengths measured against half the step, saved nodes only.
+     - The clean-clone `.ci/run` under `time`, with the table of CPU minutes by bench in the
+       design notes.
+
+Findings on the quadrature mode and the verification budget
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Merging fingers alone brings an extracted run only down to the schematic's time, so the
+       rows cannot fit 200 CPU minutes by that lever.
+     - serious
+     - The simulator's options (KLU), coarser measured steps and shorter transients as well.
+     - The table of CPU minutes by bench in the design notes.
+   * - 28
+     - The start-up and testmode runs stay over the 15-minute bound for a single run.
+     - serious
+     - The start-up run ends at 7 us, 2 us past its bound. The testmode run keeps its step and
+       gains from KLU and the merged core.
+     - Their CPU minutes in the table, and their figures against the former settings.
+   * - 29
+     - The mismatch run at every corner fails supply rejection at slow_cold.
+     - serious
+     - Open: the worst sample at slow_cold is taken apart first, then the tails or the servo
+       sinks are changed.
+     - supply_rejection_mismatch at every corner, on the pending list.
+   * - 30
+     - The quadrature LO phase has no reference after a reset or a clock stop.
+     - serious
+     - Part of the quadrature mode, which is not built yet.
+     - Open with the quadrature mode.
+   * - 31
+     - The held servo keeps integrating at fast_hot through its open tail switch.
+     - serious
+     - Part of the quadrature mode, which is not built yet.
+     - Open with the quadrature mode.
+   * - 32
+     - The phase calibration passes through the injector's clock path.
+     - minor
+     - Part of the quadrature mode, which is not built yet.
+     - Open with the quadrature mode.

@@ -440,12 +440,19 @@ CMFB's sense pair is A B B A between dummies and its 425 kOhm filter resistor is
 core's pairs are A B B A between dummies, each pair in its own well, the loads D A B B A D and the
 first and second stage bleeders A B B A. The tails are 50 units of ten 5 um fingers in one well.
 
-Magic writes every finger as its own transistor, about 640 in the core against 55 in the
-schematic, and a conversion run on that netlist had not finished after 24 minutes, against 4.6
-minutes on the schematic. layout/merge_fingers.py writes the tail fingers, which share every
-terminal, as one device each, and the channel simulates that netlist (7.2 minutes). The pairs'
-and bleeders' fingers are kept apart, so each keeps its own mismatch draw. The core's own row
-first also held the open-loop output common mode with cmc fixed within 75 mV of vdd/4, which the
+Magic writes every finger as its own transistor, 731 in the core against 47 devices in the
+schematic. layout/merge_fingers.py shares the fingers on each set of terminals out among the
+schematic's instances on the same terminals, in the order of both netlists, and writes each
+instance's fingers as one device with ng set to their count, so the extraction has the
+schematic's 47 units and its 4 dummies (51 devices). Each unit keeps one mismatch draw, as in the
+schematic. Each drawn finger of the pairs and bleeders had its own draw before, which averaged
+the length error over more draws and read a smaller offset than the schematic. A count that
+differs from the schematic's, or a device on terminals that the schematic lacks, stops the
+merge. Before every simulation signoff still compares the merged netlist with the schematic in
+netgen ("Circuits match uniquely" in the runs below) and with Magic's capacitance. The conversion deck at typical took 463 CPU seconds on the netlist with only the
+tails merged and 277 on the merged units, and read 10,641 and 10,691 Ohm.
+
+The core's own row first also held the open-loop output common mode with cmc fixed within 75 mV of vdd/4, which the
 schematic already missed at fast (74.5 mV, 77.1 mV extracted). That figure has no requirement,
 because the CMFB closes around it, so the row holds A0 alone.
 
@@ -719,14 +726,15 @@ in benches/test_pins.inc.
    * - Time
      - Event
    * - 0 to 285 ns
-     - rst_n low, external 1.6 uA tone with 1.6 uA dc on inp
+     - rst_n low, external 1.6 uA tone with no dc on inp, so the servo rests at its dark
+       correction
    * - 290 to 590 ns
      - key bits set on the falling edges, taken on the rising edges from 300 to 600 ns
    * - 300 to 600 ns
      - external gain window, three IF periods
    * - 600 ns
-     - last key bit taken, test_en and code 01 rise (600.3 ns at the bridge), the external tone is
-       cancelled and the RF clock starts
+     - last key bit taken, test_en and code 01 rise (600.3 ns at the bridge) and hold the servo
+       at its dark correction, the external tone is cancelled and the RF clock starts
    * - 1.6 us
      - code 10
    * - 2.0 to 2.3 us
@@ -741,43 +749,137 @@ timescale of 1 ns. Without it the Verilog side never advanced and test_en stayed
 message. ngspice prints "XSPICE time is behind vtime" once, at the rise of test_en, where it accepted
 a step 0.9 ps before the sequencer's output time, which is below the Verilog resolution of 1 ps.
 
-Time step of the testmode run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Verification budget
+-------------------
 
-The run grew from 1.3 us to 2.31 us, so 20 and 40 ps of maximum step were compared at typical
-(`signoff sim signoff/susfmtia.toml testmode --corner typical`, and the same with
-`--at max_step=20p`, on commit c1f92cb, extracted core, on a machine shared with other jobs).
+CI must stay within 200 CPU minutes in all, with no simulation over 15 minutes, so that a
+2-core machine finishes within 120 minutes. The clean-clone run of 9da2283 took 521 CPU minutes.
+Each lever below was compared on the same deck at typical and at the row's worst corner, and
+kept only where every figure moved by less than a tenth of its margin. The figures come from
+`signoff sim signoff/susfmtia.toml BENCH` and from reruns of the decks that it wrote, with the
+core, CMFB and T-networks extracted, on this machine with up to eight runs at once. CPU seconds
+are user time of one run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Maximum step
-     - gain_error_pct
-     - Run time
-   * - 20 ps
-     - 0.223 %
-     - 42.5 minutes
-   * - 40 ps
-     - 0.188 %
-     - 24.1 minutes
+   * - Lever
+     - Deck, corner
+     - Before
+     - After
+     - CPU seconds
+   * - core fingers merged into the schematic's units
+     - conversion, typical, 20 ps
+     - 10,641 Ohm
+     - 10,691 Ohm
+     - 463 to 277
+   * - KLU in place of the sparse solver
+     - conversion, typical, 20 ps
+     - 10,691 Ohm
+     - 10,691 Ohm
+     - 277 to 176
+   * -
+     - conversion, fast_hot, 160 ps
+     - 5,775.89 Ohm
+     - 5,775.89 Ohm
+     -
+   * -
+     - loop, slow_cold, trough
+     - 56.14 deg
+     - 56.14 deg
+     -
+   * -
+     - testmode, typical, 40 ps
+     - 0.2292 %
+     - 0.2271 %
+     - 813 to 450
+   * -
+     - startup, slow_cold, 7 us, 100 ps
+     - 4.1 us (common mode 3.861 us)
+     - 4.1 us (3.861 us)
+     -
+   * - saved nodes only
+     - conversion, typical, 20 ps, KLU
+     - 10,691 Ohm
+     - 10,691 Ohm
+     - 176 to 173
+   * - conversion step 160 ps (against 80 ps)
+     - conversion, typical
+     - 10,689.1 Ohm
+     - 10,679.7 Ohm
+     - 43 to 24
+   * -
+     - conversion, fast_hot
+     - 5,782.1 Ohm
+     - 5,775.9 Ohm
+     -
+   * - start-up step 400 ps (against 200 ps), 8 us
+     - startup, typical
+     - 3.4 us (common mode 2.979 us)
+     - 3.4 us (2.968 us)
+     -
+   * -
+     - startup, slow_cold
+     - 4.3 us (4.079 us)
+     - 4.3 us (4.079 us)
+     -
+   * - start-up reltol 1e-3 (against 1e-4), 400 ps
+     - startup, typical
+     - 3.4 us (common mode 2.968 us)
+     - 3.4 us (2.962 us)
+     -
+   * -
+     - startup, slow_cold
+     - 4.3 us (4.079 us)
+     - 4.3 us (4.062 us)
+     - about 340 to 222
+   * - testmode step 40 ps (against 20 ps)
+     - testmode, fast
+     - 0.3015 %
+     - 0.2794 %
+     -
+   * - supply step 160 ps (against 80 ps)
+     - supply, typical
+     - 6.98485 mA
+     - 6.98485 mA
+     -
+   * - gate-drive transients at 40 ps (against 20 ps)
+     - loop, slow_cold; noise, typical
+     - 1.154 %, 1.653 % (CI run of 9da2283)
+     - 1.127 %, 1.650 %
+     - 160 to 47 (loop)
+   * - lodrive 400 ns at 40 ps (against 500 ns at 20 ps)
+     - lodrive, typical
+     - gate 328.32 mV, triode with the replica's threshold 71.73 mV
+     - 328.31 mV, 71.72 mV
+     - 388 to 67
+   * - LO driver block run 630 ns at 40 ps (against 700 ns at 20 ps)
+     - model block run, typical
+     - VA 97.030 mV
+     - 97.027 mV
+     - 53 to 27
 
-The figure moves by 0.035 percentage points, so the deck keeps 40 ps. The former deck, which
-measured code 10 from 300 ns after test_en rose, read 1.24 % at typical in the CI run of commit
-3d67736.
+Some levers were tried and not taken. The testmode deck stopped with "Timestep too small" at
+530 ns at 80 ps, with KLU and with the sparse solver alike, and at 60 ps it read 0.161 % against
+0.227 % at 40 ps while taking longer (523 against 450 CPU seconds), because the kit's models then
+need more Newton iterations a step. reltol 1e-3 cut the testmode run by 9 % only, so that deck
+keeps 1e-4, which is what keeps the kit's MOS models from stopping elsewhere. A 7 us start-up run
+read 4.1 us at slow_cold against 4.3 us at 8 us, because the servo still moves the outputs
+after 7 us and the settling is read against the end of the run, so the run keeps its 8 us. A
+conversion step of 320 ps read 10,612.6 Ohm against 10,679.7 Ohm at 160 ps, 0.6 % and close to a
+tenth of the model agreement's margin, so 160 ps was kept. The start-up run writes 89,600 points
+at 100 ps, 49,600 at 200 ps, 36,400 at 400 ps and 31,900 at 400 ps with reltol 1e-3, so beyond
+400 ps its own truncation error sets most steps.
 
-CI time
--------
+The LO limiter fault still reruns conversion_gain at every corner. That row is the one that
+the fault moves below a bound of the specification, and its run now takes under a minute. The
+lo_driver block bench has no row whose bound follows from the specification, because VA moves
+with beta R over the corners by design.
 
-The clean-clone ``.ci/run`` of commit 9da2283 took 89 minutes on 8 cores (521 CPU minutes). The
-channel's rows took 61 minutes and its three faults 28 minutes after them, because signoff
-reruns the LO limiter fault's conversion row at every corner two at a time (about 9 minutes a
-run). The longest single runs were the test-mode deck at fast (about 35 minutes, 2.3 us of
-transient with the sequencer in d_cosim), the start-up deck (about 23 minutes at slow_cold) and
-the model bench (about 12 minutes a corner, most of it the transistors' conversion deck). The
-test-mode deck runs at a 40 ps maximum step, which moved its figure by 0.035 percentage points
-against 20 ps at typical. The conversion deck still runs at 20 ps. The same comparison on the
-conversion deck, which the conversion, model and fault runs all use, is the next step towards
-the 30 minutes aimed at; it was not run.
+CPU by bench
+~~~~~~~~~~~~
+
+CPU_TABLE_PLACEHOLDER
 
 Simulator checks
 ----------------
