@@ -33,7 +33,7 @@ gds: pdk
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py
 	@for cell in tnet cmfb core_amp; do test -s build/gds/$$cell.gds || { echo "error: build/gds/$$cell.gds was not written" >&2; exit 1; }; done
 
-# the core's extraction with its tail fingers merged, which the channel simulates
+# the core's extraction with its fingers merged into the schematic's units, which the channel simulates
 extract: gds
 	$(SIGNOFF) extract signoff/core_amp.toml core_amp
 	mkdir -p build/merged

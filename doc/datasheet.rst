@@ -207,13 +207,14 @@ are filtered at about 2 MHz to keep the mirror noise off the inputs.
 The servo loop crosses over at 33 to 130 kHz with at least 71.2 deg of phase margin (slow_cold,
 LO crest) at every corner and both LO extremes. After the supply ramp it settles to 1 % of a
 1.6 uA photodiode DC within 14.8 us (fast_hot), against 50 us allowed. Both figures come from
-the extracted core in the clean-clone .ci/run of commit 9da2283. The integrator's capacitor returns to the
+the extracted core in the clean-clone .ci/run of commit 20ea48b, the margin from the combined
+return ratio of a voltage and a current injection. The integrator's capacitor returns to the
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
 within 4.3 us of the supply ramp (slow_cold).
 
-The servo is held while test_en is high, so its integrator keeps its charge, the injector's DC
-flows through the T-networks and each test step settles at the core loop's speed rather than the
+The servo is held while test_en is high, so its integrator keeps the charge that it settled to
+in the dark before the test, the injector's DC flows through the T-networks and each test step settles at the core loop's speed rather than the
 servo's.
 
 Production test
@@ -341,26 +342,28 @@ gradient can still unbalance them.
 Results
 -------
 
-The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 9da2283
-(89 minutes on 8 cores), where signoff gave SIGNOFF PASS for core_amp, cmfb and tnet and SIGNOFF
-OPEN for the channel, whose only open item is the project's own gate-ripple row. The channel's
-rows run with the core amplifier, the CMFB and the T-networks extracted and the other blocks as
-schematics. The core_amp, cmfb and tnet rows come from those blocks alone, extracted. IIP3 and the
-model's agreement come from the real-number model with parameters from block runs at each
-corner. Each cell is the worst value at that corner over the LO extremes or the mismatch samples
-that the row runs. The schematic gives 10.32 kOhm at typical, 5.56 kOhm at fast_hot and 73.4 deg
-at slow_cold (``signoff sim ... --schematic`` on commit 876de72).
+The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 20ea48b
+(35 minutes on 8 cores, 162 CPU minutes), where signoff gave SIGNOFF PASS for core_amp, cmfb and
+tnet and SIGNOFF OPEN for the channel. The channel's rows run with the core amplifier, the CMFB
+and the T-networks extracted, the core's fingers merged into the schematic's units, and the
+other blocks as schematics. The core_amp, cmfb and tnet rows come from those blocks alone,
+extracted. IIP3 and the model's agreement come from the real-number model with parameters from
+block runs at each corner. Each cell is the worst value at that corner over the LO extremes or
+the mismatch samples that the row runs. The phase margins are those of the combined return
+ratio, which reads 10 to 11 deg below a voltage injection alone at the LO trough.
 
 .. include:: results.rst
 
-The extracted mismatch run keeps one mismatch draw for each
-drawn finger of the input pairs, against one for each unit in the schematic, so it reads lower
-offsets than the schematic.
+The extracted mismatch run keeps one mismatch draw for each unit of the core, as the schematic
+does.
 
-Two of the project's own figures remain open. The ripple on the triode gate drive is 0.55 V/V at
-fast_hot against a budget of 0.02 V/V (psrr bench, extracted), and the core tails' current moves
-76 to 97 %/V of supply up to 20 MHz against a budget of 10 %/V (``make core-tails``, schematic).
-Supply rejection meets its limit with both open, with 2.6 dB to spare at the worst corner.
+Supply rejection in the mismatch run misses 34 dB at slow_cold, where the worst of 20 samples
+reads 26.9 dB and 9 samples fall short, and at slow, where one sample reads 33.8 dB. It meets the
+limit at typical, fast and fast_hot. The nominal channel meets it at every corner with 2.6 dB to
+spare at slow_cold. Two of the project's own figures also remain open. The ripple on the triode
+gate drive is 0.55 V/V at fast_hot against a budget of 0.02 V/V (psrr bench, extracted), and the
+core tails' current moves 76 to 97 %/V of supply up to 20 MHz against a budget of 10 %/V
+(``make core-tails``, schematic).
 
 Characteristic curves
 ---------------------
@@ -451,8 +454,8 @@ Two-tone linearity
 IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz, each with its share of
 an equal DC, and the LO at 91 MHz. The IF tones fall at 9 and 8.5 MHz and the third-order
 products at 9.5 and 8 MHz. IIP3 is where the slope-1 and slope-3 lines through the levels with a
-slope-3 product meet. It is 60.4 uA a tone at typical and 41.3 uA at slow_cold, the lowest of the
-five corners, against 5 uA required (iip3 bench on commit 566c50d, model parameters from the
+slope-3 product meet. It is 60.6 uA a tone at typical and 41.4 uA at slow_cold, the lowest of the
+five corners, against 5 uA required (iip3 bench in the CI run of commit 20ea48b, model parameters from the
 extracted core, CMFB and T-networks and the other blocks' schematics).
 
 .. figure:: plots/two_tone.png
@@ -492,8 +495,8 @@ conversion gain.
      - real, V
      - Differential IF output, V(ifp) - V(ifn)
 
-The model agrees with the transistors' conversion gain within 0.14 to 0.31 dB over the five
-corners (model bench on commit 566c50d), reading 2 to 4 % high at each. Its supply rejection,
+The model agrees with the transistors' conversion gain within 0.12 to 0.30 dB over the five
+corners (model bench in the CI run of commit 20ea48b), reading 1 to 4 % high at each. Its supply rejection,
 taken with the worst coupling between DC and 20 MHz, is 2 to 5 dB below the transistors'. The
 core's mismatch paths (pair wells and tails) are not in the model, so it gives the nominal
 channel's rejection only. Its input noise is white at the core's .noise figure at 100 MHz, with a

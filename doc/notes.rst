@@ -749,6 +749,95 @@ timescale of 1 ns. Without it the Verilog side never advanced and test_en stayed
 message. ngspice prints "XSPICE time is behind vtime" once, at the rise of test_en, where it accepted
 a step 0.9 ps before the sequencer's output time, which is below the Verilog resolution of 1 ps.
 
+Loop probes, the test-mode hold and the triode threshold
+--------------------------------------------------------
+
+The loop, cmloop and servo_loop decks each run two AC analyses at the same break, one with the
+voltage injection and one with a current injected into the load side, and benches/measure.py
+combines them as T = (Tv Ti - 1) / (Tv + Ti + 2). Ti is the core's current into the break
+against the current that goes on into the load. Near crossover the core's output impedance is
+not small against its load (R1 with its 0.3 pF, the CMFB's sense network and the IF buffer), so
+the voltage injection alone read 10 to 11 deg high at the trough and 4 to 12 deg high elsewhere. The servo's sense input is a gate behind
+200 kOhm, so its two readings agree. The figures below come from the clean-clone ``.ci/run`` of
+commit 20ea48b, with the core, CMFB and T-networks extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core loop, trough (voltage only)
+     - Core loop, crest (voltage only)
+     - Common-mode loop (voltage only)
+   * - typical
+     - 67.4 deg (78.2)
+     - 131.6 deg (135.7)
+     - 72.3 deg (81.5)
+   * - slow
+     - 62.1 deg (72.8)
+     - 117.6 deg (126.2)
+     - 80.0 deg (88.4)
+   * - fast
+     - 73.3 deg (83.9)
+     - 136.3 deg (144.1)
+     - 67.9 deg (77.5)
+   * - slow_cold
+     - 56.1 deg (65.9)
+     - 98.3 deg (110.8)
+     - 75.8 deg (84.3)
+   * - fast_hot
+     - 77.7 deg (88.2)
+     - 132.9 deg (143.8)
+     - 76.8 deg (86.1)
+
+The core loop keeps 6.1 deg over the specification's 50 deg at slow_cold at the trough, and the
+plan's 55 deg with 1.1 deg to spare. The servo loop reads 71.2 deg at worst (slow_cold, crest).
+
+In the testmode deck the external tone now carries no DC. The operating point then has the
+servo settled on the dark current alone, and test_en holds that correction, as in production
+test, where the tester runs dark. Each test step's DC (0.63 uA at code 01, 1.25 uA at code 10)
+then flows through the T-networks. The gain error reads 0.23, 0.83, 0.28, 1.00 and 0.44 % at
+typical, slow, fast, slow_cold and fast_hot, against 0.19, 0.30, 0.40, 0.17 and 0.22 % with the
+lit hold in the CI run of 9da2283. slow_cold, where R_F is highest, moves most, and keeps 9 % of
+margin.
+
+lodrive takes the threshold from a copy of M1 in the bench whose gate and source follow vg and
+tmid through unity-gain controlled sources, which load neither node, with 5 mV from drain to
+source. The kit's threshold does not move with the gate voltage at that VDS (a scratch
+transient with the gate swinging 0.1 V read the same value throughout), so it is read once at
+the operating point. M1's own threshold is 13 to 17 mV above the saturated replica's, and the
+triode margin falls by as much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1 threshold
+     - Replica threshold
+     - Triode margin
+   * - typical
+     - 317.7 mV
+     - 302.7 mV
+     - 56.7 mV
+   * - slow
+     - 336.3 mV
+     - 319.5 mV
+     - 47.7 mV
+   * - fast
+     - 288.8 mV
+     - 275.5 mV
+     - 66.8 mV
+   * - slow_cold
+     - 380.5 mV
+     - 364.2 mV
+     - 22.3 mV
+   * - fast_hot
+     - 240.8 mV
+     - 227.3 mV
+     - 70.0 mV
+
+At the ff, 0 C, wcs, 1.26 V crossing the triode margin reads 16.5 mV and the gate headroom
+457.6 mV (``signoff sim benches/crossings.toml lodrive --corner ff_cold_wcs`` on commit 711d45d).
+
 Verification budget
 -------------------
 
@@ -879,7 +968,89 @@ with beta R over the corners by design.
 CPU by bench
 ~~~~~~~~~~~~
 
-CPU_TABLE_PLACEHOLDER
+The clean-clone ``.ci/run`` of commit 20ea48b (empty HOME, `make test` on 8 cores) took 34.7
+minutes of wall time and 161.6 CPU minutes (159.2 user, 2.4 system), against 521 CPU minutes for
+9da2283. The longest single simulation was the testmode deck at fast, 10.0 CPU minutes. The
+table below was sampled from /proc every 2 s during that run, by the working folder of each
+process. It holds 139.2 of the 161.6 minutes. The rest is the sequencer fault's rerun, whose
+copy of the project lies outside the clone (about 9 minutes of Icarus, as in the bench's own
+run), the stock flow, which runs in its own folder, and processes shorter than one sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run
+   * - testmode
+     - 5
+     - 48.7
+     - 10.0 (fast)
+   * - startup
+     - 5
+     - 22.6
+     - 4.6 (fast_hot)
+   * - model (block runs, model in Icarus and Verilator, conversion and psrr decks)
+     - 5
+     - 11.1
+     - 2.4 (fast_hot)
+   * - sequencer (Icarus and Verilator around the model, reset test)
+     - 1
+     - 10.6
+     - 9.1 (Icarus)
+   * - psrr, nominal and 20 samples at every corner
+     - 105
+     - 9.9
+     - 0.2
+   * - lodrive
+     - 5
+     - 7.9
+     - 1.6 (slow_cold)
+   * - loop
+     - 10
+     - 6.5
+     - 0.7 (fast, crest)
+   * - iip3 (block runs and the model's two-tone test)
+     - 5
+     - 5.1
+     - 1.1 (fast)
+   * - servo_startup
+     - 5
+     - 3.7
+     - 0.8 (slow)
+   * - LO limiter fault (conversion at every corner)
+     - 5
+     - 3.3
+     - 0.7 (slow)
+   * - conversion
+     - 5
+     - 3.1
+     - 0.7 (slow_cold)
+   * - noise
+     - 2
+     - 2.0
+     - 1.0
+   * - DRC, LVS and extraction of core_amp, cmfb and tnet
+     -
+     - 1.4
+     - 0.6 (core_amp DRC)
+   * - servo_rails, servo_loop, cmloop, offset, supply and the block rows of core_amp and cmfb
+     -
+     - 2.7
+     - 0.4 (supply)
+   * - sequencer fault, the part inside the clone
+     - 1
+     - 0.3
+     -
+   * - servo fault (servo_rails at every corner)
+     - 5
+     - 0.2
+     - 0.0
+
+The testmode deck, at 2.31 us and a 40 ps step, is a third of the budget. Its five runs take
+9.5 to 10 minutes each, so a machine that runs ngspice a third slower than this one would bring
+the longest run to the 15-minute bound.
 
 Simulator checks
 ----------------
