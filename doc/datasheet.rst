@@ -368,7 +368,8 @@ core tails' current moves 76 to 97 %/V of supply up to 20 MHz against a budget o
 Characteristic curves
 ---------------------
 
-Every curve below comes from one ``make curves`` on commit 58264e1, which ran the benches with
+Every curve below comes from one ``make curves`` on commit 20ea48b, with the documents being
+edited in the working tree (so the plots read 20ea48b-dirty), which ran the benches with
 ``signoff sim`` on two cores and drew the plots from the runs' own output files. The core
 amplifier, the CMFB and the T-networks ran from their extracted netlists and the other blocks
 from their schematics. The figures printed by these runs match the extracted figures in the
@@ -381,8 +382,8 @@ Conversion gain
 
    ``signoff sim signoff/susfmtia.toml conversion -j 2 --corner typical,slow,fast,slow_cold,fast_hot``
 
-The gain is 10.64 kOhm at typical and spreads from 5.76 kOhm at fast_hot to 14.69 kOhm at
-slow_cold, 0.54 to 1.38 times the typical value. fast_hot keeps 1.76 kOhm above the
+The gain is 10.68 kOhm at typical and spreads from 5.78 kOhm at fast_hot to 14.71 kOhm at
+slow_cold, 0.54 to 1.38 times the typical value. fast_hot keeps 1.78 kOhm above the
 specification's 4 kOhm.
 
 Core loop gain
@@ -393,10 +394,11 @@ Core loop gain
    ``signoff sim signoff/susfmtia.toml loop -j 2 --corner typical,slow,fast,slow_cold,fast_hot
    --at lo_extreme=-1,1``, plotted at the corners of least margin and at fast_hot
 
-The margin is least at the LO trough, where R_F is lowest, with 62.9 deg at slow_cold and 70.0 deg
-at slow, and the trough crossovers lie at 310 to 370 MHz. At the crest the margin is 110 to
-143 deg. The loop gain has a notch between 0.65 and 1 GHz, and above it levels off 3.6 to 4.9 dB
-below unity at 10 GHz, the end of the sweep.
+The loop gain is the return ratio combined from a voltage and a current injection at the core
+outputs. The margin is least at the LO trough, where R_F is lowest, with 56.1 deg at slow_cold
+and 62.1 deg at slow, and the trough crossovers lie at 330 to 390 MHz. At the crest the margin is
+98 to 136 deg. Above crossover the loop gain falls steadily to about -70 dB at 10 GHz, the end
+of the sweep.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -416,8 +418,9 @@ corner, and lit at the crest is the worst case at every corner (38.6 to 44.5 dB 
    ``signoff sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20``, fixed seeds
 
 The band spans the 20 mismatch samples at typical, each taken as the worst of the four cases at
-every frequency. The worst sample (6) reads 36.6 dB near 0.3 MHz. Above 10 MHz the samples
-spread again, and samples 5 and 19 are worst at the band edge, sample 19 with 37.8 dB at 20 MHz.
+every frequency. The worst sample (10) reads 36.2 dB near 0.3 MHz. Above 10 MHz the samples
+spread again towards the band edge. At slow_cold and slow the mismatch run misses 34 dB (results
+above), which the plot at typical does not show.
 
 Input current noise
 ~~~~~~~~~~~~~~~~~~~
@@ -428,8 +431,8 @@ Input current noise
 
 The noise is a .noise estimate with the gate drive held at each LO extreme, taken differentially
 at the core outputs ahead of the IF filter and referred to the photodiode current. It falls to
-2.4 pA/rtHz near 8 MHz and then rises about in proportion to frequency, to 4.84 and
-4.88 pA/rtHz at 100 MHz (trough and crest) and 8 pA/rtHz near 200 MHz, so the specified point
+2.4 pA/rtHz near 8 MHz and then rises about in proportion to frequency, to 4.81 and
+4.85 pA/rtHz at 100 MHz (trough and crest) and 8 pA/rtHz near 200 MHz, so the specified point
 sits on the rising slope.
 
 k1 against VA

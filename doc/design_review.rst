@@ -257,7 +257,8 @@ and tried the project from a fresh clone.
      - serious
      - The mismatch run is held at every corner. The design fix (servo sinks against the inputs'
        vdd/4 ripple, or the core tails) is open.
-     - supply_rejection_mismatch at every corner, on the pending list where it misses.
+     - supply_rejection_mismatch at every corner: 26.9 dB at slow_cold and 33.8 dB at slow in the
+       clean-clone run of 20ea48b, both on the pending list.
    * - 21
      - A voltage-only loop probe reads about 9 deg high, because the core's output impedance is
        0.17 to 0.20 of its load's near crossover.
@@ -267,20 +268,23 @@ and tried the project from a fresh clone.
        T at a source-to-load ratio of 0.2, both orders, the current's sign reversed and a missing
        file).
      - phase_margin, cm_phase_margin and servo_phase_margin at every corner. Each run also prints
-       the voltage-only figure beside the combined one.
+       the voltage-only figure beside the combined one. The core loop reads 56.1 deg at slow_cold
+       at the trough (65.9 deg with the voltage alone) in the run of 20ea48b.
    * - 22
      - The testmode bench held the servo's lit correction, so the test windows ran with the
        wrong DC through the T-networks.
      - serious
      - The external tone carries no DC, so the servo settles dark at the operating point and
        test_en holds the dark correction, as in production test.
-     - test_mode_gain at every corner.
+     - test_mode_gain at every corner (0.23 to 1.00 %, slow_cold worst, in the run of 20ea48b)
+       and ``make rated`` at the third step.
    * - 23
      - The triode margin used the saturated replica's threshold, 16 to 56 mV below M1's own.
      - minor
      - lodrive reads the threshold of a bench copy of M1 whose gate follows vg and whose source
        follows tmid through buffers, with 5 mV across it.
-     - lo_triode_margin at every corner, and lodrive at the ff, 0 C, wcs, 1.26 V crossing.
+     - lo_triode_margin at every corner (22.3 mV at slow_cold in the run of 20ea48b), and lodrive
+       at the ff, 0 C, wcs, 1.26 V crossing (16.5 mV).
    * - 24
      - The LO driver's current sources and cascodes leave saturation at slow and fast_hot.
      - minor
@@ -299,8 +303,8 @@ and tried the project from a fresh clone.
      - serious
      - The core's extraction merged into the schematic's units, KLU for transient and AC decks,
        steps and run lengths measured against half the step, saved nodes only.
-     - The clean-clone `.ci/run` under `time`, with the table of CPU minutes by bench in the
-       design notes.
+     - The clean-clone `.ci/run` of 20ea48b under `time`: 161.6 CPU minutes and 34.7 minutes on
+       8 cores, with the table of CPU minutes by bench in the design notes.
 
 Findings on the quadrature mode and the verification budget
 -----------------------------------------------------------
@@ -323,9 +327,11 @@ Findings on the quadrature mode and the verification budget
    * - 28
      - The start-up and testmode runs stay over the 15-minute bound for a single run.
      - serious
-     - The start-up run ends at 7 us, 2 us past its bound. The testmode run keeps its step and
-       gains from KLU and the merged core.
-     - Their CPU minutes in the table, and their figures against the former settings.
+     - The start-up run keeps its 8 us, because a 7 us run read 0.2 us less at slow_cold, and
+       runs at 400 ps with reltol 1e-3 instead. The testmode run keeps its 40 ps step, because
+       80 ps stopped and 60 ps took longer, and gains from KLU and the merged core.
+     - Their CPU minutes in the table of the design notes (4.4 to 4.6 and 9.5 to 10.0 minutes a
+       run in the clean-clone run of 20ea48b), and their figures against the former settings.
    * - 29
      - The mismatch run at every corner fails supply rejection at slow_cold.
      - serious

@@ -443,18 +443,19 @@ first and second stage bleeders A B B A. The tails are 50 units of ten 5 um fing
 Magic writes every finger as its own transistor, 731 in the core against 47 devices in the
 schematic. layout/merge_fingers.py shares the fingers on each set of terminals out among the
 schematic's instances on the same terminals, in the order of both netlists, and writes each
-instance's fingers as one device with ng set to their count, so the extraction has the
-schematic's 47 units and its 4 dummies (51 devices). Each unit keeps one mismatch draw, as in the
-schematic. Each drawn finger of the pairs and bleeders had its own draw before, which averaged
-the length error over more draws and read a smaller offset than the schematic. A count that
-differs from the schematic's, or a device on terminals that the schematic lacks, stops the
-merge. Before every simulation signoff still compares the merged netlist with the schematic in
-netgen ("Circuits match uniquely" in the runs below) and with Magic's capacitance. The conversion deck at typical took 463 CPU seconds on the netlist with only the
-tails merged and 277 on the merged units, and read 10,641 and 10,691 Ohm.
+instance's fingers as one device with ng set to their count, so the extraction has the schematic's
+47 units and its 4 dummies (51 devices). Each unit keeps one mismatch draw, as in the schematic.
+Each drawn finger of the pairs and bleeders had its own draw before, which averaged the length
+error over more draws and read a smaller offset than the schematic. A count that differs from the
+schematic's, or a device on terminals that the schematic lacks, stops the merge. Before every
+simulation signoff still compares the merged netlist with the schematic in netgen ("Circuits match
+uniquely" in the runs of the verification budget below) and with Magic's capacitance. The conversion deck at typical took 463
+CPU seconds on the netlist with only the tails merged and 277 on the merged units, and read 10,641
+and 10,691 Ohm.
 
-The core's own row first also held the open-loop output common mode with cmc fixed within 75 mV of vdd/4, which the
-schematic already missed at fast (74.5 mV, 77.1 mV extracted). That figure has no requirement,
-because the CMFB closes around it, so the row holds A0 alone.
+The core's own row first also held the open-loop output common mode with cmc fixed within 75 mV of
+vdd/4, which the schematic already missed at fast (74.5 mV, 77.1 mV extracted). That figure has no
+requirement, because the CMFB closes around it, so the row holds A0 alone.
 
 Real-number model
 -----------------
