@@ -277,7 +277,8 @@ and tried the project from a fresh clone.
      - The external tone carries no DC, so the servo settles dark at the operating point and
        test_en holds the dark correction, as in production test.
      - test_mode_gain at every corner (0.23 to 1.00 %, slow_cold worst, in the run of 20ea48b)
-       and ``make rated`` at the third step.
+       and ``make rated`` at the third step, which reads 1.04 % at typical and 3.13 % at
+       slow_cold with the dark hold.
    * - 23
      - The triode margin used the saturated replica's threshold, 16 to 56 mV below M1's own.
      - minor

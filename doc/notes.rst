@@ -799,7 +799,12 @@ test, where the tester runs dark. Each test step's DC (0.63 uA at code 01, 1.25 
 then flows through the T-networks. The gain error reads 0.23, 0.83, 0.28, 1.00 and 0.44 % at
 typical, slow, fast, slow_cold and fast_hot, against 0.19, 0.30, 0.40, 0.17 and 0.22 % with the
 lit hold in the CI run of 9da2283. slow_cold, where R_F is highest, moves most, and keeps 9 % of
-margin.
+margin. At the third step (3.75 uA peak, 1.88 uA of DC through the T-networks) ``make rated`` on
+commit 662693c reads 1.04 % at typical and 3.13 % at slow_cold, where the lit hold read 0.07 and
+0.03 %. The test gain falls there (14,275 against 14,735 Ohm at slow_cold), because the step's DC
+through R_F shifts the core outputs and takes headroom from the third stage, as the design review
+foresaw. The row is held at the second step, and the third step's 3 % is recorded here and in
+doc/runs/rated.rst.
 
 lodrive takes the threshold from a copy of M1 in the bench whose gate and source follow vg and
 tmid through unity-gain controlled sources, which load neither node, with 5 mV from drain to
