@@ -312,6 +312,14 @@ def read_loop(path):
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
+def read_return_ratio(voltage_path, current_path):
+    """freq and the combined return ratio from the voltage and current injections' files."""
+    (freq, voltage), (current_freq, current) = read_loop(voltage_path), read_loop(current_path)
+    if freq.shape != current_freq.shape or numpy.any(numpy.abs(freq / current_freq - 1) > 1e-9):
+        raise MeasureError("the two injections were not run at the same frequencies")
+    return freq, voltage, combine(voltage, current)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from ngspice wrdata files")
     parser.add_argument("kind", choices=["tone", "swing", "mean", "margin", "settle", "recover", "startup", "testmode", "psrr", "lodrive", "drive"])
@@ -339,10 +347,8 @@ def main(argv=None):
         if arguments.kind == "margin":
             if len(arguments.file) != 2:
                 raise MeasureError("margin reads the voltage injection's file and the current injection's file")
-            (freq, voltage), (current_freq, current) = read_loop(arguments.file[0]), read_loop(arguments.file[1])
-            if freq.shape != current_freq.shape or numpy.any(numpy.abs(freq / current_freq - 1) > 1e-9):
-                raise MeasureError("the two injections were not run at the same frequencies")
-            degrees, crossing = margin(freq, combine(voltage, current))
+            freq, voltage, combined = read_return_ratio(*arguments.file)
+            degrees, crossing = margin(freq, combined)
             voltage_degrees, _ = margin(freq, voltage)
             print(f"{arguments.name or 'phase_margin_deg'} = {degrees:.4g}")
             print(f"crossover_mhz = {crossing / 1e6:.4g}")

@@ -141,11 +141,7 @@ def loop(folder, corners):
             run = pick(found, corner, extreme=extreme)
             check_extracted(run)
             try:
-                freq, voltage = measure.read_loop(run / "loop_v.txt")
-                current_freq, current = measure.read_loop(run / "loop_i.txt")
-                if not numpy.allclose(freq, current_freq, rtol=1e-9):
-                    raise measure.MeasureError("the two injections were not run at the same frequencies")
-                gain = measure.combine(voltage, current)
+                freq, _, gain = measure.read_return_ratio(run / "loop_v.txt", run / "loop_i.txt")
                 degrees, crossing = measure.margin(freq, gain)
             except measure.MeasureError as error:
                 raise CurveError(f"{run}: {error}") from None
