@@ -1054,6 +1054,10 @@ run), the stock flow, which runs in its own folder, and processes shorter than o
      - 0.2
      - 0.0
 
+A second clean-clone run, of commit b309452, whose changes after 20ea48b are documents and one
+reader function of the margin command, gave every figure of the results table to the last digit,
+in 33.9 minutes and 166.4 CPU minutes, with testmode at fast again the longest run (10.7 minutes).
+
 The testmode deck, at 2.31 us and a 40 ps step, is a third of the budget. Its five runs take
 9.5 to 10 minutes each, so a machine that runs ngspice a third slower than this one would bring
 the longest run to the 15-minute bound.

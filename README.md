@@ -150,7 +150,7 @@ which `make test` prints.
 
     make sim     # the channel at typical, printing the conversion gain
     make test    # the measurement code's tests, then signoff run on every configuration
-                 # 35 minutes on 8 cores and 162 CPU minutes in the last clean-clone run; not timed on 2 cores
+                 # 34 to 35 minutes on 8 cores and 162 to 166 CPU minutes in the last two clean-clone runs; not timed on 2 cores
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
 `make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
