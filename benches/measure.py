@@ -6,7 +6,7 @@
     measure.py margin VOLTAGE CURRENT [--name X]
     measure.py settle FILE --start T --tolerance V [--column K] [--name X] [--scale S]
     measure.py mean   FILE --freq F --start T --periods N [--column K] [--name X] [--scale S]
-    measure.py startup FILE --start T --tolerance V --freq F --share R [--tone-freq F2 --decibels D]
+    measure.py startup FILE --start T --tolerance V --freq F --share R [--settled FILE2 --tone-freq F2 --decibels D]
     measure.py recover FILE --start T --share R [--column K]
     measure.py testmode FILE --external A --start T --second T2 --periods N
     measure.py psrr FILE [FILE ...] [--upto F]
@@ -17,7 +17,9 @@ startup reads the output common mode (column 1), the gate drive (column 2) and t
 differential IF output (column 3): settle_us is the latest of the common mode settling
 within the tolerance, the gate drive's swing over each period of F settling within the
 share R of its last value, and the IF tone's amplitude over each period of F2 (10 MHz)
-settling within D (1 dB) of its last value. recover gives the time after T from which
+settling within D (1 dB) of its last value. With --settled, the final values come from
+FILE2, a run of the same three vectors that starts from the settled operating point,
+over its last three IF periods, instead of from the run's own end. recover gives the time after T from which
 the value stays within the share R of its largest excursion from its final value.
 margin reads the return ratio of a voltage injection (Tv) and of a current injection (Ti)
 at the same break, and combines them as T = (Tv Ti - 1) / (Tv + Ti + 2), which holds
@@ -142,15 +144,16 @@ def combine(voltage, current):
     return (voltage * current - 1) / denominator
 
 
-def settle(time, value, start, tolerance):
+def settle(time, value, start, tolerance, final=None):
     """Time from start after which the value stays within tolerance of its final value,
-    the mean over the last tenth of the run."""
+    given or else the mean over the last tenth of the run."""
     if tolerance <= 0:
         raise MeasureError("the tolerance must be positive")
     if start >= time[-1]:
         raise MeasureError("the start is after the end of the run")
-    tail = time >= time[-1] - 0.1 * (time[-1] - start)
-    final = numpy.mean(value[tail])
+    if final is None:
+        tail = time >= time[-1] - 0.1 * (time[-1] - start)
+        final = numpy.mean(value[tail])
     outside = numpy.nonzero((numpy.abs(value - final) > tolerance) & (time >= start))[0]
     if len(outside) == 0:
         return 0.0
@@ -179,20 +182,28 @@ def envelope(time, value, freq, start):
     return numpy.array(ends), numpy.array(swings)
 
 
-def tone_settle(time, value, freq, start, decibels):
-    """Time from start after which the tone's amplitude over each whole period of freq stays
-    within decibels of its amplitude over the last three periods."""
+def tone_amplitudes(time, value, freq, start):
+    """The tone's amplitude over each whole period of freq from start."""
     period = 1 / freq
     count = int((time[-1] - start) / period * (1 + 1e-9))
     if count < 6:
         raise MeasureError("fewer than six tone periods after the start")
-    amplitudes = numpy.array([tone(time, value, freq, start + index * period, 1) for index in range(count)])
-    final = numpy.mean(amplitudes[-3:])
+    return numpy.array([tone(time, value, freq, start + index * period, 1) for index in range(count)])
+
+
+def tone_settle(time, value, freq, start, decibels, final=None):
+    """Time from start after which the tone's amplitude over each whole period of freq stays
+    within decibels of its final amplitude, given or else that over the last three periods."""
+    period = 1 / freq
+    amplitudes = tone_amplitudes(time, value, freq, start)
+    count = len(amplitudes)
+    if final is None:
+        final = numpy.mean(amplitudes[-3:])
+        if final > 0 and numpy.max(numpy.abs(20 * numpy.log10(numpy.maximum(amplitudes[-3:], 1e-30) / final))) > decibels / 4:
+            raise MeasureError("the tone's amplitude still moves over its last periods")
     if final <= 0:
         raise MeasureError("the tone has no amplitude at the end of the run")
     level = 20 * numpy.log10(numpy.maximum(amplitudes, 1e-30) / final)
-    if numpy.max(numpy.abs(level[-3:])) > decibels / 4:
-        raise MeasureError("the tone's amplitude still moves over its last periods")
     outside = numpy.nonzero(numpy.abs(level) > decibels)[0]
     if len(outside) == 0:
         return 0.0
@@ -201,14 +212,40 @@ def tone_settle(time, value, freq, start, decibels):
     return (outside[-1] + 1) * period
 
 
-def startup(time, common, drive, output, start, tolerance, freq, share, tone_freq=10e6, decibels=1.0):
-    """Latest of the common-mode settling, the gate drive's swing and the IF tone's amplitude, from start."""
-    common_time = settle(time, common, start, tolerance)
+def settled(time, common, drive, output, freq, tolerance, share, tone_freq=10e6, decibels=1.0):
+    """Final common mode, gate-drive swing and IF tone amplitude of a run that starts settled: each
+    over its last three IF periods, which must agree with the three before them."""
+    period = 3 / tone_freq
+    if time[-1] - time[0] < 2 * period:
+        raise MeasureError("the settled run is shorter than six IF periods")
+    last = time >= time[-1] - period
+    before = (time >= time[-1] - 2 * period) & ~last
+    common_final, common_before = numpy.mean(common[last]), numpy.mean(common[before])
+    ends, swings = envelope(time, drive, freq, time[-1] - 2 * period)
+    half = len(swings) // 2
+    swing_final, swing_before = numpy.mean(swings[half:]), numpy.mean(swings[:half])
+    amplitudes = tone_amplitudes(time, output, tone_freq, time[-1] - 2 * period)
+    tone_final, tone_before = numpy.mean(amplitudes[3:]), numpy.mean(amplitudes[:3])
+    if swing_final <= 0 or tone_final <= 0:
+        raise MeasureError("the settled run has no gate-drive swing or no IF tone")
+    if (abs(common_final - common_before) > tolerance / 4 or abs(swing_final - swing_before) > share * swing_final / 4
+            or abs(20 * numpy.log10(tone_before / tone_final)) > decibels / 4):
+        raise MeasureError("the settled run still moves over its last IF periods")
+    return common_final, swing_final, tone_final
+
+
+def startup(time, common, drive, output, start, tolerance, freq, share, tone_freq=10e6, decibels=1.0, reference=None):
+    """Latest of the common-mode settling, the gate drive's swing and the IF tone's amplitude, from start,
+    against the final values in reference (common mode, swing, tone) or else the run's own end."""
+    common_final, swing_final, tone_final = reference or (None, None, None)
+    common_time = settle(time, common, start, tolerance, common_final)
     ends, swings = envelope(time, drive, freq, start)
-    if swings[-1] <= 0:
-        raise MeasureError("the gate drive has no swing at the end of the run")
-    drive_time = settle(ends, swings, start, share * swings[-1])
-    tone_time = tone_settle(time, output, tone_freq, start, decibels)
+    if swing_final is None:
+        swing_final = swings[-1]
+        if swing_final <= 0:
+            raise MeasureError("the gate drive has no swing at the end of the run")
+    drive_time = settle(ends, swings, start, share * swing_final, swing_final)
+    tone_time = tone_settle(time, output, tone_freq, start, decibels, tone_final)
     return max(common_time, drive_time, tone_time), common_time, drive_time, tone_time
 
 
@@ -284,10 +321,17 @@ def vectors(path, count):
 def figures(arguments, time, values):
     """The named figures of the kinds that read several vectors of one file."""
     if arguments.kind == "startup":
+        reference, finals = None, []
+        if arguments.settled:
+            reference_time, *reference_values = vectors(arguments.settled, 3)
+            reference = settled(reference_time, *reference_values, arguments.freq, arguments.tolerance, arguments.share,
+                                arguments.tone_freq, arguments.decibels)
+            finals = [("final_cm_mv", reference[0] * 1000), ("final_lo_swing_mv", reference[1] * 1000),
+                      ("final_if_mv", reference[2] * 1000)]
         later, common_time, drive_time, tone_time = startup(time, *values, arguments.start, arguments.tolerance, arguments.freq,
-                                                            arguments.share, arguments.tone_freq, arguments.decibels)
+                                                            arguments.share, arguments.tone_freq, arguments.decibels, reference)
         return [("settle_us", later * 1e6), ("cm_settle_us", common_time * 1e6), ("lo_settle_us", drive_time * 1e6),
-                ("if_settle_us", tone_time * 1e6)]
+                ("if_settle_us", tone_time * 1e6)] + finals
     if arguments.kind == "lodrive":
         headroom, least = triode(time, *values, arguments.start)
         return [("gate_margin_mv", headroom * 1000), ("triode_margin_mv", least * 1000)]
@@ -338,6 +382,7 @@ def main(argv=None):
     parser.add_argument("--second", type=float)
     parser.add_argument("--tone-freq", type=float, default=10e6)
     parser.add_argument("--decibels", type=float, default=1.0)
+    parser.add_argument("--settled")
     arguments = parser.parse_args(argv)
     needed = {"tone": ("freq", "start", "periods"), "swing": ("freq", "start", "periods"), "mean": ("freq", "start", "periods"),
               "settle": ("start", "tolerance"), "recover": ("start", "share"), "margin": (), "startup": ("start", "tolerance", "freq", "share"),

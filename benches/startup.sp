@@ -16,11 +16,18 @@ clo loc lo 10p
 * run by a third
 .options reltol=1e-3
 
-* every node starts at 0 v and the supply and reference ramp from 0 in 1 us. The run keeps its
-* 8 us, because the servo still moves the outputs at 7 us and a shorter run reads 0.2 us less.
+* every node starts at 0 v and the supply and reference ramp from 0 in 1 us
 .save v(xdut.outp) v(xdut.outn) v(xdut.xch.vg) v(xdut.xch.tmid) v(ifp) v(ifn)
 .tran {max_step} 8u 0 {max_step} uic
 .control
+* settled reference: the servo has removed the photodiode's dc at the operating point, and a
+* short run from there brings the lo swing and the if tone to their final values
+alterparam ramp=0
+reset
+tran 400p 1.5u 0 400p
+wrdata startup_settled.txt (v(xdut.outp)+v(xdut.outn))/2 v(xdut.xch.vg)-v(xdut.xch.tmid) v(ifp)-v(ifn)
+alterparam ramp=1
+reset
 run
 wrdata startup.txt (v(xdut.outp)+v(xdut.outn))/2 v(xdut.xch.vg)-v(xdut.xch.tmid) v(ifp)-v(ifn)
 .endc

@@ -24,8 +24,11 @@ xmlb vint odiode vss vss sg13_lv_nmos w=1u l=20u
 xcint vint vcr cap_cmim w=72u l=72u                      ; 8 pf to vcr, so vint starts equal to vcr
 
 * control reference
+* vcr comes from rppd, whose spread is a third of rhigh's. On rhigh it sat 0.33 v high at
+* slow_cold, which left the steering tails in triode, and 0.18 v low at fast_hot, near the
+* integrator's lower rail.
 xmcr vcr ib vdd vdd sg13_lv_pmos w=1u l=4u               ; 1 ua
-xrcr vcr vss vss rhigh w=0.5u l=70u                      ; 200 kohm, vcr near odiode so the mirror sees equal drains
+xrcr vcr vss vss rppd w=0.5u l=420u                      ; about 220 kohm, vcr 0.21 to 0.26 v over the corners
 
 * steering pair
 * Each side has its own 4 ua tail and the degeneration sits between the sources. With light
@@ -53,4 +56,26 @@ xmsp spx sgp vss vss sg13_lv_nmos w=8u l=8u              ; long, low gm for nois
 xmspt inp sgp spx vss sg13_lv_nmos w=16u l=1u            ; wide top, saturated down to 0.25 v
 xmsn snx sgn vss vss sg13_lv_nmos w=8u l=8u
 xmsnt inn sgn snx vss sg13_lv_nmos w=16u l=1u
+
+* estimated wire loads
+xw1 ib vss cparasitic c=10f
+xw2 sensep vss cparasitic c=5f
+xw3 sensen vss cparasitic c=5f
+xw4 otail vss cparasitic c=2f
+xw5 ots vss cparasitic c=5f
+xw6 odiode vss cparasitic c=5f
+xw7 vint vss cparasitic c=5f
+xw8 vcr vss cparasitic c=5f
+xw9 csp vss cparasitic c=10f
+xw10 csn vss cparasitic c=10f
+xw11 dgp vss cparasitic c=5f
+xw12 dgn vss cparasitic c=5f
+xw13 dgpx vss cparasitic c=2f
+xw14 dgnx vss cparasitic c=2f
+xw15 sgp vss cparasitic c=5f
+xw16 sgn vss cparasitic c=5f
+xw17 spx vss cparasitic c=2f
+xw18 snx vss cparasitic c=2f
+xw19 inp vss cparasitic c=3f                             ; equal on both inputs
+xw20 inn vss cparasitic c=3f
 .ends

@@ -200,6 +200,66 @@ def test_recover_fails_when_flat_or_still_moving():
         measure.recover(time, 0.1 * numpy.exp(-time / 40e-6), 1e-6, 0.01)
 
 
+def settled_run(stop=1.5e-6, common=0.28, swing=0.09, amplitude=0.016, drift=0.0):
+    time = sampled(stop, 0.2e-9)
+    drive = 0.45 + swing * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time))
+    output = amplitude * numpy.sin(2 * math.pi * 10e6 * time)
+    return time, common + drift * time / stop + 0 * time, drive, output
+
+
+def test_settled_reference_values():
+    time, common, drive, output = settled_run()
+    final = measure.settled(time, common, drive, output, 90e6, 0.005, 0.05)
+    assert final == pytest.approx((0.28, 0.09, 0.016), rel=0.01)
+
+
+def test_settled_reference_still_moving_fails():
+    # 10 mV over the run moves the last three IF periods' mean 4 mV from the three before
+    time, common, drive, output = settled_run(drift=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(time, common, drive, output, 90e6, 0.005, 0.05)
+    time, common, drive, output = settled_run()
+    with pytest.raises(measure.MeasureError):
+        measure.settled(time, common, drive, 0 * output, 90e6, 0.005, 0.05)
+
+
+def test_startup_against_settled_reference_not_the_run_end():
+    # the common mode falls from 0.35 to 0.30 V with a 2 us time constant and the run stops at 8 us,
+    # still 1.5 mV above its settled value, so the run's own end reads it 0.6 us early
+    time = sampled(8e-6, 0.5e-9)
+    rising = (time >= 1e-6)
+    common = (0.30 + 0.05 * numpy.exp(-(time - 1e-6).clip(0) / 2e-6)) * rising
+    drive = 0.45 + 0.09 * rising * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time))
+    output = 0.016 * rising * numpy.sin(2 * math.pi * 10e6 * time)
+    later, common_time, _, _ = measure.startup(time, common, drive, output, 1e-6, 0.005, 90e6, 0.05,
+                                               reference=(0.30, 0.09, 0.016))
+    assert common_time == pytest.approx(2e-6 * math.log(10), rel=0.01)
+    assert later == common_time
+    own_end = measure.startup(time, common, drive, output, 1e-6, 0.005, 90e6, 0.05)[1]
+    assert own_end < common_time - 0.4e-6
+    # a tone that ends 2 dB under its settled amplitude never settles against it
+    with pytest.raises(measure.MeasureError):
+        measure.startup(time, common, drive, 0.8 * output, 1e-6, 0.005, 90e6, 0.05, reference=(0.30, 0.09, 0.016))
+
+
+def test_command_startup_settled_file(tmp_path):
+    time = sampled(8e-6, 0.5e-9)
+    rising = (time >= 1e-6)
+    common = (0.30 + 0.05 * numpy.exp(-(time - 1e-6).clip(0) / 2e-6)) * rising
+    drive = 0.45 + 0.09 * rising * numpy.sign(numpy.sin(2 * math.pi * 90e6 * time))
+    output = 0.016 * rising * numpy.sin(2 * math.pi * 10e6 * time)
+    path = write(tmp_path / "startup.txt", time, common, drive, output)
+    reference = write(tmp_path / "settled.txt", *settled_run(common=0.30))
+    options = ("--start", 1e-6, "--tolerance", 0.005, "--freq", 90e6, "--share", 0.05)
+    found = figures_of(run("startup", path, *options, "--settled", reference))
+    assert found["cm_settle_us"] == pytest.approx(2 * math.log(10), rel=0.01)
+    assert found["final_cm_mv"] == pytest.approx(300, abs=0.1)
+    for bad in (tmp_path / "none.txt", CASES / "garbled_wrdata.txt"):
+        done = run("startup", path, *options, "--settled", bad)
+        assert done.returncode != 0
+        assert done.stdout == ""
+
+
 def test_startup_dead_lo_fails():
     time = sampled(4e-6, 0.5e-9)
     common = 0.3 * (time >= 1e-6)
