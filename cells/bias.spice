@@ -20,12 +20,14 @@ xm8 x8 iref vss vss sg13_lv_nmos w=10u l=2u ng=2
 xc8 ibsrv vbc x8 vss sg13_lv_nmos w=10u l=1u ng=2
 
 * cascode bias
-* the resistor under a half-width copy of the cascode holds the bottom drains near 0.14 v
+* The resistor under a half-width copy of the cascode holds the bottom drains near 0.2 v. At
+* 0.14 v they sat in triode at slow, and every block's current then moved 4 % per volt of supply
+* (ibsrv, 0.25 mhz). The lo driver's cascode keeps 40 mV of saturation at slow.
 xm6 pa iref vss vss sg13_lv_nmos w=5u l=2u ; half width for 5 ua
 xp6 pa pa vdd vdd sg13_lv_pmos w=4u l=2u ; long, accuracy here is not critical
 xp7 vbc pa vdd vdd sg13_lv_pmos w=4u l=2u ; copy of xp6
 xd7 vbc vbc rs vss sg13_lv_nmos w=5u l=1u ; cascode density at 5 ua
-xr7 rs vss vss rppd w=0.5u l=46u ; about 24 kohm
+xr7 rs vss vss rppd w=0.5u l=70u ; about 37 kohm
 
 * routes to the blocks
 xw1 ibcore vss cparasitic c=20f
