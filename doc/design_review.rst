@@ -328,17 +328,22 @@ Findings on the quadrature mode and the verification budget
    * - 28
      - The start-up and testmode runs stay over the 15-minute bound for a single run.
      - serious
-     - The start-up run keeps its 8 us, because a 7 us run read 0.2 us less at slow_cold, and
-       runs at 400 ps with reltol 1e-3 instead. The testmode run keeps its 40 ps step, because
+     - The start-up run keeps its 8 us and runs at 400 ps with reltol 1e-3, and reads its final
+       values from a run that starts settled (finding 33), so its length no longer moves the
+       figure. The testmode run keeps its 40 ps step, because
        80 ps stopped and 60 ps took longer, and gains from KLU and the merged core.
      - Their CPU minutes in the table of the design notes (4.4 to 4.6 and 9.5 to 10.0 minutes a
        run in the clean-clone run of 20ea48b), and their figures against the former settings.
    * - 29
      - The mismatch run at every corner fails supply rejection at slow_cold.
      - serious
-     - Open: the worst sample at slow_cold is taken apart first, then the tails or the servo
-       sinks are changed.
-     - supply_rejection_mismatch at every corner, on the pending list.
+     - The worst sample at slow_cold was taken apart block by block and branch by branch: the
+       servo's steering tails were in triode. vcr now comes from rppd, which gives them the
+       headroom at slow_cold and keeps the integrator off its rail at fast_hot, and the bias
+       block's mirrors stay saturated at slow, which took 4 %/V off every block's current. The
+       core tails are not changed, and the plan's 40 dB is not reached.
+     - supply_rejection_mismatch at every corner, 34.34 dB at worst (slow), and the path tables
+       in the design notes.
    * - 30
      - The quadrature LO phase has no reference after a reset or a clock stop.
      - serious
@@ -354,3 +359,34 @@ Findings on the quadrature mode and the verification budget
      - minor
      - Part of the quadrature mode, which is not built yet.
      - Open with the quadrature mode.
+
+Findings on the repaired benches
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The start-up figure is read against a reference that is still moving: 4.3 us at 8 us
+       against 4.7 us from 14 us on at slow_cold.
+     - serious
+     - The deck first runs 1.5 us from the operating point, where the servo has removed the DC,
+       and the ramp run is read against that run's last IF periods.
+     - startup at every corner, and a 16 us scratch run at slow_cold that reads the same 4.7 us.
+   * - 34
+     - Five budget levers were compared away from their row's worst corner.
+     - minor
+     - Each compared again at the worst corner of its row.
+     - The table of levers in the design notes.
+   * - 35
+     - dc_servo's schematic carries no estimated wire loads.
+     - minor
+     - A wire load on every net of the servo, equal on inp and inn, before its figures were
+       taken.
+     - psrr, servo_loop, servo_startup and servo_rails at every corner with the loads in place.

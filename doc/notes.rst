@@ -266,11 +266,13 @@ ideal tail took slow_cold to 37.4 dB and typical to 39.7 dB. The sinks and their
 self-cascodes (8/8 um under 16/1 um), and each side of the steering pair got its own tail with
 the 20 kOhm degeneration between the sources.
 
-The integrator's output level also matters. With vint far above the mirror diode's level, the
-integrator's two drains sit at unequal voltages and its output current follows the sense nodes'
-common-mode ripple. Raising vcr by 30 % took slow_cold from 38 to 22 dB. vcr is set near the
-mirror diode's level, which leaves the least rail margin at fast_hot (28 mV against the own row's
-20 mV).
+The integrator's output level also matters, though not for the reason first given here. Raising
+vcr by 30 % took slow_cold from 38 to 22 dB, which was put down to the integrator's unequal drain
+voltages. The later probes below show the cause: vcr sets the steering pair's source voltage, and
+every millivolt on vcr comes off the 4 uA tails' headroom. vcr was 1 uA into a 200 kOhm rhigh,
+which spread from 0.18 V at fast_hot to 0.33 V at slow_cold, so the tails sat in triode at
+slow_cold while the integrator's lower rail had only 28 mV at fast_hot. vcr now comes from a
+220 kOhm rppd and lies between 0.21 and 0.26 V at every corner.
 
 Paths at the worst corner and the worst sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -363,6 +365,139 @@ extracted, nominal at the worst corner and in the worst of 20 samples at typical
      - 38.6 dB (slow)
      - 34.6 dB
 
+Mismatch at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the mismatch run was held at every corner, the design of commit 6a5a027 read 26.85 dB in its
+worst sample at slow_cold (sample 15, lit at the crest, 0.28 MHz) and 33.8 dB at slow (sample 17).
+The probes below rerun the 20 samples of the psrr deck with one block, or one branch inside the
+dc servo, fed from an ideal quiet copy of vdd in a scratch copy of the signoff run folders. A
+branch on the quiet copy keeps its own VSG, because its gate is driven from a controlled source
+that follows the quiet copy at the real gate's VSG. Quieting a source alone, with the gate still
+on vdd, makes every case far worse and says nothing. The core, CMFB and T-networks are extracted
+and the core's units merged, as in CI. Figures are the worst of the 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - On a quiet supply
+     - slow_cold
+     - slow
+   * - nothing
+     - 26.85 dB (45.4 mV/V), sample 15, 0.28 MHz
+     - 33.80 dB (20.4 mV/V), sample 17, 0.25 MHz
+   * - dc_servo
+     - 34.78 dB (18.3 mV/V), sample 14, 15.9 MHz
+     - 37.44 dB (13.4 mV/V), sample 14, 15.9 MHz
+   * - core_amp
+     - 26.64 dB
+     -
+   * - dc_servo and core_amp
+     - 44.22 dB (6.2 mV/V), sample 14, 0.18 MHz
+     -
+   * - servo steering tails alone
+     - 34.00 dB (20.0 mV/V), sample 14, 14.2 MHz (38.95 dB nominal)
+     - 35.04 dB, sample 17
+   * - servo pedestals alone
+     - 26.82 dB
+     -
+   * - servo integrator tail and hold switch alone
+     - 26.83 dB
+     -
+   * - servo vcr source alone
+     - 26.79 dB
+     -
+
+The steering tails are the path at slow_cold. At its operating point (sample 15, lit at the crest)
+the tails have 0.274 and 0.235 V across them against a VDSAT of 0.258 V, so one is in triode. Their
+output conductances are 1.21 and 3.01 uS, and the 1.8 uS between them puts 1.8 uA per volt of
+supply straight into the difference of the sinks. The light makes the difference, because the
+unbalanced steering pair puts its two sources 36 mV apart. With the servo quiet, the worst sample
+moves to 15.9 MHz, where the core is next.
+
+The attempts on the servo, each judged by the worst of 20 samples at slow_cold first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change, and what it followed from
+     - Result
+   * - 4
+     - the steering tails at a quarter of the density (32/8 um) on their own diode, fed from ib
+       through an NMOS mirror, for saturation at 0.25 V
+     - 30.2 dB at slow_cold. The tails' conductances fell to 0.24 and 0.36 uS, but the NMOS
+       mirror under the new diode has its drain on a node that follows vdd, and its 10 %/V then
+       moved both tails (the tails and that diode quiet: 35.4 dB). Not adopted.
+   * - 5
+     - vcr halved (100 kOhm rhigh), which gives the tails the headroom directly
+     - 34.57 dB at slow_cold, but 30.77 dB at fast_hot and 33.26 dB at slow. At fast_hot vcr fell to
+       0.1 V, the integrator's output device left saturation (rail margin -60 mV) and the held
+       output offset grew, which the fast_hot gate ripple (0.54 V/V) turns into output. Not adopted.
+   * - 6
+     - vcr held to vdd above 60 kHz by 8 pF, so the tails see no change of VSD, and the pair at
+       L = 4 um
+     - 33.93 dB at slow_cold, now dark at the crest: vint follows vcr through the 8 pF only to
+       0.4 % against its own parasitics, and the pair turns the difference into 110 nA/V. Not
+       adopted.
+   * - 7
+     - vcr from a 220 kOhm rppd instead of the 200 kOhm rhigh (adopted), with estimated wire loads
+       on every net of the servo
+     - slow_cold 34.55 dB, slow 33.68 dB (sample 17), typical 36.25 dB, fast 37.43 dB, fast_hot
+       36.01 dB. Integrator rail margin 74.5 mV nominal and 64.2 mV in the worst sample, both at
+       fast_hot (28.4 and 18.5 mV before).
+
+Attempt 7 met the specification's 34 dB in 99 of the 100 samples. The one miss was sample 17 at
+slow, 33.68 dB at 0.25 MHz, lit at the crest. The probes of that sample placed what was left on the
+VSG of ib, which every mirror of the servo shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample 17 at slow, attempt 7
+     - Worst
+   * - as built
+     - 33.68 dB
+   * - dc_servo on the quiet copy
+     - 37.66 dB
+   * - every PMOS branch on the quiet copy, gates following ib's own VSG
+     - 34.97 dB
+   * - the same with the diode and its capacitor on the quiet copy too
+     - 37.66 dB
+   * - the steering tails' gates on a copy of ib without its ripple, sources on vdd
+     - 34.93 dB
+   * - the servo's diode fed from an ideal 9.7 uA instead of the bias block's output
+     - 35.66 dB
+   * - the bias block on the quiet copy
+     - 33.55 dB
+
+So the bias block's own supply is not the path, but the current that it sinks from ib is. ib sits
+one VSG below vdd, so the bias block's cascoded output sees the whole ripple, and at slow the
+output's lower device had 0.153 V against a VDSAT of 0.169 V. In triode its 10 uS of output
+conductance let 0.42 uA per volt (4.3 %/V) through the cascode, which the tails then carried into
+the steering pair as common-mode ripple. Every block's bias current followed the supply in the same
+way. Widening the lower devices four times left them saturated but did not move the figure,
+because they are then still near VDSAT. Cascoding the half-width branch that makes the cascode
+bias cut the ripple on vbc five times, but its loop has a second stable state at zero current and
+seven of the 40 runs at slow and slow_cold lost their operating point, so it was not adopted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change, and what it followed from
+     - Result
+   * - 8
+     - the bias block's cascode-bias resistor from 24 to 37 kOhm (rppd 70 um), so the lower devices
+       of every output sit near 0.2 V, 40 to 100 mV into saturation at every corner (adopted); the
+       LO driver's output cascode keeps 39 mV at slow
+     - ripple on the servo's 10 uA 0.27 uA/V at slow. Worst of 20 samples: slow 34.34 dB (sample
+       17), slow_cold 34.56 dB (sample 14, 15.9 MHz), typical 36.07 dB, fast 37.08 dB, fast_hot
+       36.00 dB (sample 17, 11.25 MHz). Every one of the 100 samples meets 34 dB.
+
+With attempt 8 the specification's row is met, with 0.34 dB to spare at slow, which is thin. The
+plan's 40 dB is not reached in the worst sample at any corner.
+
 Start-up with the IF tone
 -------------------------
 
@@ -375,6 +510,59 @@ run at typical, schematic). The start-up run now lasts 8 us at a 100 ps step, an
 4.5 and 2.6 us at typical, slow, slow_cold and fast_hot on the schematic (scratch runs of the same
 deck), against the specification's 5 us. On the extracted core the CI run of commit 3d67736 read
 3.5, 4.0, 2.7, 4.3 and 2.4 us at typical, slow, fast, slow_cold and fast_hot.
+
+Start-up against its settled state
+----------------------------------
+
+The start-up run ended at 8 us and took its final values from its own end, while the servo takes
+10 to 15 us to remove the photodiode's DC. Meanwhile the IF tone grows from 22.5 to 23.3 mV and the
+output common mode from 280.9 to 282.2 mV at slow_cold, so the figure depended on where the run
+stopped (4.1 us cut at 7 us, 4.3 us at 8 us, 4.7 us from 14 us on). The deck now runs twice. The
+first run starts from the operating point, where the servo has already removed the DC, and lasts
+1.5 us with the LO and the tone running. The last three IF periods of that run give the final
+common mode, gate-drive swing and tone amplitude, and the measurement refuses a run whose last three
+periods differ from the three before them by more than a quarter of each tolerance. The second
+run is the supply ramp from 0 V over 8 us, read against those values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_us
+     - Common mode
+     - Final common mode
+     - Final IF tone
+   * - typical
+     - 3.5 us
+     - 3.09 us
+     - 307.3 mV
+     - 16.91 mV
+   * - slow
+     - 4.2 us
+     - 4.08 us
+     - 286.0 mV
+     - 18.49 mV
+   * - fast
+     - 2.7 us
+     - 2.09 us
+     - 330.2 mV
+     - 13.25 mV
+   * - slow_cold
+     - 4.7 us
+     - 4.65 us
+     - 282.3 mV
+     - 23.32 mV
+   * - fast_hot
+     - 2.4 us
+     - 1.89 us
+     - 297.7 mV
+     - 9.14 mV
+
+These come from ``signoff sim signoff/susfmtia.toml startup`` at commit fe702d9 (core, CMFB and
+T-networks extracted, the rest schematic). A scratch copy of the deck run to 16 us at slow_cold reads
+the same 4.7 us and the same common-mode time (4.6502 us), so the figure no longer depends on where
+the run stops. slow_cold keeps 0.3 us against the specification's 5 us. The latest of the three
+times is the IF tone, which follows the output common mode while the vcm filter settles.
 
 Core amplifier revision
 -----------------------
@@ -958,9 +1146,10 @@ Some levers were tried and not taken. The testmode deck stopped with "Timestep t
 530 ns at 80 ps, with KLU and with the sparse solver alike, and at 60 ps it read 0.161 % against
 0.227 % at 40 ps while taking longer (523 against 450 CPU seconds), because the kit's models then
 need more Newton iterations a step. reltol 1e-3 cut the testmode run by 9 % only, so that deck
-keeps 1e-4, which is what keeps the kit's MOS models from stopping elsewhere. A 7 us start-up run
-read 4.1 us at slow_cold against 4.3 us at 8 us, because the servo still moves the outputs
-after 7 us and the settling is read against the end of the run, so the run keeps its 8 us. A
+keeps 1e-4, which is what keeps the kit's MOS models from stopping elsewhere. Start-up was first cut to 7 us, which read 4.1 us at slow_cold against 4.3 us at 8 us. That
+difference came from reading the final values at the run's own end while the servo still moved
+the outputs, not from the step, and the deck now reads them from a settled run (see the start-up
+section above). A
 conversion step of 320 ps read 10,612.6 Ohm against 10,679.7 Ohm at 160 ps, 0.6 % and close to a
 tenth of the model agreement's margin, so 160 ps was kept. The start-up run writes 89,600 points
 at 100 ps, 49,600 at 200 ps, 36,400 at 400 ps and 31,900 at 400 ps with reltol 1e-3, so beyond
