@@ -676,17 +676,19 @@ def draw_core_amp():
         lower_left.append(row.left)
         y = row.top() + 7.5
 
-    # xcf left of the pairs, bottom plate on vdd and top plate on bp, both plates reached above the last pair
-    side = 60.0
+    # xcf0 to xcf2 in a row left of the pairs, bottom plates on vdd and top plates on bp, both plates
+    # reached above the last pair; three units, because one MIM may not exceed 5625 um2
+    side = 70.0
     lanes = {"vdd": row.top() + 4.0, "bp": row.top() + 5.0}
-    cap_x = snap(min(lower_left) - 2.5 - side)
     cap_y = lanes["vdd"] - side - 3.5
-    bottom_y, top_y = mim(sheet, side, cap_x, cap_y, cap_x + 6.0, cap_x + 12.0)
-    for net, x_drop, y_drop in (("vdd", cap_x + 6.0, bottom_y), ("bp", cap_x + 12.0, top_y)):
-        sheet.vwire(METAL1, x_drop, y_drop, lanes[net] + 0.3, 0.6)
-        via_fill(sheet, x_drop - 0.3, lanes[net] - 0.3, x_drop + 0.3, lanes[net] + 0.3)
-        sheet.hwire(METAL2, x_drop - 0.3, spines.reach(net), lanes[net], 0.6)
-        spines.join(net, lanes[net], 0.6)
+    for unit in range(3):
+        cap_x = snap(min(lower_left) - 2.5 - side - unit * (side + 3.0))
+        bottom_y, top_y = mim(sheet, side, cap_x, cap_y, cap_x + 6.0, cap_x + 12.0)
+        for net, x_drop, y_drop in (("vdd", cap_x + 6.0, bottom_y), ("bp", cap_x + 12.0, top_y)):
+            sheet.vwire(METAL1, x_drop, y_drop, lanes[net] + 0.3, 0.6)
+            via_fill(sheet, x_drop - 0.3, lanes[net] - 0.3, x_drop + 0.3, lanes[net] + 0.3)
+            sheet.hwire(METAL2, x_drop - 0.3, spines.reach(net), lanes[net], 0.6)
+            spines.join(net, lanes[net], 0.6)
 
     # reference, sink bias, cmc device and the last unit of xmt3 under the tails, all in one well
     well_bottom = y - 0.31
