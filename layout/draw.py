@@ -583,11 +583,11 @@ def draw_core_amp():
         units.append(None)
         units += [(width, length, "vss")] + [(width, length, n) for n in (a, b, b, a)] + [(width, length, "vss")]
     segments = 4
-    xrf_length = 60.0 / segments
+    xrf_length = 15.0 / segments
     res_gap = 1.0
     span = segments * 2.0 + sum(1.5 if u is None else u[0] + res_gap for u in units) - res_gap
     x = right - span
-    top_base = y + xrf_length + 0.43
+    top_base = y + 15.0 + 0.43
     top_buses = {"vss": 1.0, "o1n": 2.6, "o1p": 4.2, "o2n": 5.8, "o2p": 7.4, "outp": 9.0, "outn": 10.6}
     bottom_buses = {"vss": (-1.9, 2.4), "ib": (-3.8, 0.6), "bp": (-4.8, 0.6)}
     sheet.place(sheet.pcell("ptap1", w="1u", l="4u"), x - 2.5, y + 1.0)
