@@ -1037,8 +1037,9 @@ Verification budget
 
 CI must stay within 200 CPU minutes in all, with no simulation over 15 minutes, so that a
 2-core machine finishes within 120 minutes. The clean-clone run of 9da2283 took 521 CPU minutes.
-Each lever below was compared on the same deck at typical and at the row's worst corner, and
-kept only where every figure moved by less than a tenth of its margin. The figures come from
+Each lever below was compared on the same deck, and kept only where every figure moved by less
+than a tenth of its margin. Five of them were first compared away from their row's worst corner;
+the second table gives those comparisons again at the worst corner. The figures come from
 `signoff sim signoff/susfmtia.toml BENCH` and from reruns of the decks that it wrote, with the
 core, CMFB and T-networks extracted, on this machine with up to eight runs at once. CPU seconds
 are user time of one run.
@@ -1141,6 +1142,54 @@ are user time of one run.
      - VA 97.030 mV
      - 97.027 mV
      - 53 to 27
+
+The five levers at their row's worst corner, on the design of this revision (dc servo with vcr
+from rppd; the start-up runs also with the raised cascode bias), each pair of runs on one netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Deck, worst corner
+     - Reference setting
+     - Setting in CI
+   * - KLU in place of the sparse solver
+     - testmode, slow_cold, 40 ps
+     - 0.97439 % (sparse)
+     - 0.97439 %
+   * - testmode step 40 ps
+     - testmode, slow_cold
+     - 20 ps and 30 ps both stop at 600 ns, where test_en rises, with "time reversal" in the
+       Icarus shim, so no finer step gives a figure at slow_cold; the comparison at fast above
+       stands
+     - 0.9403 % (40 ps, with the raised cascode bias and the larger core capacitor)
+   * - gate-drive transients at 40 ps
+     - loop, fast_hot, both extremes
+     - drive_error_pct 1.9949 (20 ps)
+     - 1.9944
+   * - lodrive 400 ns at 40 ps
+     - lodrive, slow_cold
+     - gate 294.56 mV, triode 22.314 mV (500 ns, 20 ps)
+     - 294.55 mV, 22.298 mV
+   * -
+     - lodrive, slow
+     - gate 256.88 mV, triode 47.748 mV
+     - 256.87 mV, 47.746 mV
+   * - core fingers merged into the schematic's units
+     - conversion, fast_hot, 160 ps
+     - 5,746.9 Ohm (every finger a device)
+     - 5,773.0 Ohm (0.45 %, under a tenth of the 1,773 Ohm margin and of the model agreement's)
+   * - start-up step 400 ps
+     - startup, slow_cold, common-mode time
+     - 4.6502 us (200 ps)
+     - 4.6502 us
+   * - start-up reltol 1e-3
+     - startup, slow_cold, common-mode time
+     - 4.6502 us (1e-4)
+     - 4.6502 us
+
+The start-up comparison is made on the common-mode time, because settle_us moves in whole IF
+periods there (the 200 ps run read 4.65 us, its tone 4.6 us, where the 400 ps run read 4.7 us).
 
 Some levers were tried and not taken. The testmode deck stopped with "Timestep too small" at
 530 ns at 80 ps, with KLU and with the sparse solver alike, and at 60 ps it read 0.161 % against
