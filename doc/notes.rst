@@ -495,8 +495,64 @@ seven of the 40 runs at slow and slow_cold lost their operating point, so it was
        17), slow_cold 34.56 dB (sample 14, 15.9 MHz), typical 36.07 dB, fast 37.08 dB, fast_hot
        36.00 dB (sample 17, 11.25 MHz). Every one of the 100 samples meets 34 dB.
 
-With attempt 8 the specification's row is met, with 0.34 dB to spare at slow, which is thin. The
-plan's 40 dB is not reached in the worst sample at any corner.
+With attempt 8 the specification's row was met, with 0.34 dB to spare at slow. The same probes on
+that design, each block on the quiet copy in turn, worst of 20 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - On a quiet supply (attempt 8)
+     - slow
+     - slow_cold
+     - fast_hot
+   * - nothing
+     - 34.34 dB, sample 17, 0.25 MHz
+     - 34.56 dB, sample 14, 15.9 MHz
+     - 36.00 dB, sample 17, 11.3 MHz
+   * - dc_servo
+     - 37.29 dB
+     - 34.97 dB
+     - 35.92 dB
+   * - core_amp
+     - 37.41 dB
+     - 41.54 dB
+     - 34.32 dB (the gate ripple rises to 0.59 V/V)
+   * - lo_driver
+     - 34.62 dB
+     - 34.58 dB
+     - 38.16 dB
+   * - dc_servo and core_amp
+     - 41.06 dB
+     - 43.63 dB
+     -
+
+At slow the servo and the core now carry equal shares, at slow_cold the core is the path, and at
+fast_hot the LO driver's gate ripple (0.54 V/V against the own row's 0.02 V/V). The slow_cold
+sample is worst at 15.9 MHz, where the core tails' gate follows their quiet common source through
+the gate-drain capacitance of 2.55 mm of tail width. Their gate is held to vdd by the MIM xcf, so
+its share falls with the capacitance (scratch runs of that sample: 34.56 dB at 5.4 pF, 35.6 dB at
+two times, 36.8 dB at four times, 38.2 dB at ten times).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change, and what it followed from
+     - Result
+   * - 9
+     - xcf from 5.4 pF to 22 pF, three 70 um MIM units because one MIM may not exceed 5625 um2,
+       and xrf from 85 to 21 kOhm so that the filter keeps its 0.35 MHz corner (adopted). With
+       22 pF behind 85 kOhm the tails' bias lagged the supply ramp and no corner settled within
+       8 us.
+     - worst of 20 samples: typical 36.95 dB, slow 36.19 dB, fast 37.78 dB, slow_cold 36.58 dB,
+       fast_hot 35.91 dB. Start-up 3.96 us at slow_cold (4.7 us before). core_amp passes DRC and
+       LVS with the three units.
+
+The specification's 34 dB now holds in every sample at every corner, with 1.9 dB to spare at
+fast_hot, where the LO driver's gate ripple is the path. The plan's 40 dB is not reached in the
+worst sample at any corner, and the servo's share stays above the plan's 1 mV/V at slow. Adding
+the three MIM instances changed the order of the mismatch draws, so the samples of attempt 9 are
+not the samples of attempt 8.
 
 Start-up with the IF tone
 -------------------------
