@@ -670,7 +670,9 @@ The tails still move 16 to 40 %/V of supply at DC and 76 to 97 %/V up to 20 MHz 
 against the plan's 10 %/V. At DC this is their output conductance with about 0.35 V across them.
 Above about 1 MHz it is their gate-drain capacitance, which sees the quiet common-source node
 while the gate follows vdd through the MIM. Doubling the MIM gained about 0.3 dB in the worst
-mismatch sample. The row core_tail_ripple stays open.
+mismatch sample of that design. With 22 pF (attempt 9 of the supply-rejection attempts) the tails
+move 50 to 68 %/V up to 20 MHz and still 17 to 41 %/V at DC (``make core-tails`` on the
+schematic, doc/runs/core_block.rst). The row core_tail_ripple stays open.
 
 Layout
 ------
