@@ -204,14 +204,19 @@ self-cascoded sinks on inp and inn. Two 4 uA pedestals from vdd give back to eac
 sink takes at rest, so no servo current flows through the T-networks in the dark. The sink gates
 are filtered at about 2 MHz to keep the mirror noise off the inputs.
 
-The servo loop crosses over at 33 to 130 kHz with at least 71.2 deg of phase margin (slow_cold,
+The steering pair's reference vcr comes from 1 uA into a 220 kOhm rppd and lies between 0.21
+and 0.26 V at every corner, which leaves the steering tails in saturation at slow_cold and the
+integrator 74 mV from its lower rail at fast_hot.
+
+The servo loop crosses over at 33 to 130 kHz with at least 70.9 deg of phase margin (slow_cold,
 LO crest) at every corner and both LO extremes. After the supply ramp it settles to 1 % of a
 1.6 uA photodiode DC within 14.8 us (fast_hot), against 50 us allowed. Both figures come from
-the extracted core in the clean-clone .ci/run of commit 20ea48b, the margin from the combined
+the extracted core in the clean-clone .ci/run of commit 90a916a, the margin from the combined
 return ratio of a voltage and a current injection. The integrator's capacitor returns to the
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
-within 4.3 us of the supply ramp (slow_cold).
+within 3.96 us of the supply ramp (slow_cold), read against a run that starts from the settled
+operating point.
 
 The servo is held while test_en is high, so its integrator keeps the charge that it settled to
 in the dark before the test, the injector's DC flows through the T-networks and each test step settles at the core loop's speed rather than the
@@ -308,10 +313,10 @@ as schematics.
      - Area
      - Matching
    * - core_amp
-     - 24,290 um2
+     - 47,520 um2
      - Input pairs A B B A between dummies, each pair in its own n-well, loads D A B B A D,
        first and second stage bleeders A B B A, tails of 50 units of ten 5 um fingers in one
-       well
+       well, the tails' 22 pF gate capacitor as three 70 um MIM units
    * - cmfb
      - 3,437 um2
      - Sense pair A B B A between dummies, 425 kOhm filter resistor in ten units
@@ -342,8 +347,8 @@ gradient can still unbalance them.
 Results
 -------
 
-The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 20ea48b
-(35 minutes on 8 cores, 162 CPU minutes), where signoff gave SIGNOFF PASS for core_amp, cmfb and
+The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 90a916a
+(20 minutes on 8 cores, 106 CPU minutes), where signoff gave SIGNOFF PASS for core_amp, cmfb and
 tnet and SIGNOFF OPEN for the channel. The channel's rows run with the core amplifier, the CMFB
 and the T-networks extracted, the core's fingers merged into the schematic's units, and the
 other blocks as schematics. The core_amp, cmfb and tnet rows come from those blocks alone,
@@ -357,19 +362,17 @@ ratio, which reads 10 to 11 deg below a voltage injection alone at the LO trough
 The extracted mismatch run keeps one mismatch draw for each unit of the core, as the schematic
 does.
 
-Supply rejection in the mismatch run misses 34 dB at slow_cold, where the worst of 20 samples
-reads 26.9 dB and 9 samples fall short, and at slow, where one sample reads 33.8 dB. It meets the
-limit at typical, fast and fast_hot. The nominal channel meets it at every corner with 2.6 dB to
-spare at slow_cold. Two of the project's own figures also remain open. The ripple on the triode
-gate drive is 0.55 V/V at fast_hot against a budget of 0.02 V/V (psrr bench, extracted), and the
-core tails' current moves 76 to 97 %/V of supply up to 20 MHz against a budget of 10 %/V
-(``make core-tails``, schematic).
+Supply rejection holds 34 dB in every one of the 100 mismatch samples, with 1.9 dB to spare at
+fast_hot (sample 6, 35.9 dB), and the nominal channel keeps 5.2 dB at slow. Two of the project's
+own figures remain open. The ripple on the triode gate drive is 0.55 V/V at fast_hot against a
+budget of 0.02 V/V (psrr bench, extracted), and the core tails' current moves 50 to 68 %/V of
+supply up to 20 MHz against a budget of 10 %/V (``make core-tails``, schematic).
 
 Characteristic curves
 ---------------------
 
-Every curve below comes from one ``make curves`` on commit 20ea48b, with the documents being
-edited in the working tree (so the plots read 20ea48b-dirty), which ran the benches with
+Every curve below comes from one ``make curves`` on commit 90a916a, with the documents being
+edited in the working tree (so the plots read 90a916a-dirty), which ran the benches with
 ``signoff sim`` on two cores and drew the plots from the runs' own output files. The core
 amplifier, the CMFB and the T-networks ran from their extracted netlists and the other blocks
 from their schematics. The figures printed by these runs match the extracted figures in the
@@ -382,8 +385,8 @@ Conversion gain
 
    ``signoff sim signoff/susfmtia.toml conversion -j 2 --corner typical,slow,fast,slow_cold,fast_hot``
 
-The gain is 10.68 kOhm at typical and spreads from 5.78 kOhm at fast_hot to 14.71 kOhm at
-slow_cold, 0.54 to 1.38 times the typical value. fast_hot keeps 1.78 kOhm above the
+The gain is 10.67 kOhm at typical and spreads from 5.76 kOhm at fast_hot to 14.71 kOhm at
+slow_cold, 0.54 to 1.38 times the typical value. fast_hot keeps 1.76 kOhm above the
 specification's 4 kOhm.
 
 Core loop gain
@@ -395,8 +398,8 @@ Core loop gain
    --at lo_extreme=-1,1``, plotted at the corners of least margin and at fast_hot
 
 The loop gain is the return ratio combined from a voltage and a current injection at the core
-outputs. The margin is least at the LO trough, where R_F is lowest, with 56.1 deg at slow_cold
-and 62.1 deg at slow, and the trough crossovers lie at 330 to 390 MHz. At the crest the margin is
+outputs. The margin is least at the LO trough, where R_F is lowest, with 56.2 deg at slow_cold
+and 62.3 deg at slow, and the trough crossovers lie at 330 to 390 MHz. At the crest the margin is
 98 to 136 deg. Above crossover the loop gain falls steadily to about -70 dB at 10 GHz, the end
 of the sweep.
 
@@ -409,18 +412,17 @@ Supply rejection
    --samples 0``, plotted at the worst corner
 
 Rejection is the differential IF output per volt of supply ripple, referred to 0 dB at 1 V/V.
-slow_cold is the worst corner, with 36.6 dB at 0.32 MHz when lit (2.4 uA DC) at the LO crest,
-above the servo's crossover and near the corner of the vcm filter. Dark, the rejection stays above 48 dB at every
-corner, and lit at the crest is the worst case at every corner (38.6 to 44.5 dB elsewhere).
+slow is the worst corner, with 39.2 dB at 0.20 MHz when lit (2.4 uA DC) at the LO crest,
+above the servo's crossover and near the corner of the vcm filter. Dark, the rejection stays above 51 dB at every
+corner, and lit at the crest is the worst case at every corner (40.0 to 45.3 dB elsewhere).
 
 .. figure:: plots/supply_rejection_mismatch.png
 
    ``signoff sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20``, fixed seeds
 
 The band spans the 20 mismatch samples at typical, each taken as the worst of the four cases at
-every frequency. The worst sample (10) reads 36.2 dB near 0.3 MHz. Above 10 MHz the samples
-spread again towards the band edge. At slow_cold and slow the mismatch run misses 34 dB (results
-above), which the plot at typical does not show.
+every frequency. The worst sample (17) reads 36.95 dB at 0.28 MHz. Above 10 MHz the samples
+spread again towards the band edge. The other corners' mismatch runs are in the results above.
 
 Input current noise
 ~~~~~~~~~~~~~~~~~~~
@@ -458,7 +460,7 @@ IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz, each wi
 an equal DC, and the LO at 91 MHz. The IF tones fall at 9 and 8.5 MHz and the third-order
 products at 9.5 and 8 MHz. IIP3 is where the slope-1 and slope-3 lines through the levels with a
 slope-3 product meet. It is 60.6 uA a tone at typical and 41.4 uA at slow_cold, the lowest of the
-five corners, against 5 uA required (iip3 bench in the CI run of commit 20ea48b, model parameters from the
+five corners, against 5 uA required (iip3 bench in the CI run of commit 90a916a, model parameters from the
 extracted core, CMFB and T-networks and the other blocks' schematics).
 
 .. figure:: plots/two_tone.png
@@ -499,8 +501,8 @@ conversion gain.
      - Differential IF output, V(ifp) - V(ifn)
 
 The model agrees with the transistors' conversion gain within 0.12 to 0.30 dB over the five
-corners (model bench in the CI run of commit 20ea48b), reading 1 to 4 % high at each. Its supply rejection,
-taken with the worst coupling between DC and 20 MHz, is 2 to 5 dB below the transistors'. The
+corners (model bench in the CI run of commit 90a916a), reading 1 to 4 % high at each. Its supply rejection,
+taken with the worst coupling between DC and 20 MHz, is 2 to 6 dB below the transistors'. The
 core's mismatch paths (pair wells and tails) are not in the model, so it gives the nominal
 channel's rejection only. Its input noise is white at the core's .noise figure at 100 MHz, with a
 fixed seed.

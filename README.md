@@ -80,26 +80,25 @@ runs on their extracted netlists, the core's with its fingers merged into the sc
 (layout/merge_fingers.py). lo_driver, if_buffer, injector, dc_servo and bias run as schematics.
 signoff prints "on the schematic" for a row whenever at least one block of its runs came from a
 schematic, so every channel row reads so although the three drawn blocks ran extracted. The
-figures come from one run of `.ci/run` on a clean clone of commit 20ea48b with an empty HOME
-(34.7 minutes on 8 cores, 161.6 CPU minutes, longest single run the testmode deck at fast with
-10.0 CPU minutes): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia,
-whose open items are supply_rejection_mismatch at slow_cold and slow and the own row
-gate_supply_ripple, both on the pending list. The three planted faults of the channel and the
-layout fault of tnet were caught. The worst corner is named; the datasheet (doc/results.rst)
-gives every row at every corner.
+figures come from one run of `.ci/run` on a clean clone of commit 90a916a with an empty HOME
+(20.4 minutes on 8 cores, 105.6 CPU minutes, longest single run the testmode deck at fast with
+7.1 CPU minutes): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia,
+whose one open item is the own row gate_supply_ripple, on the pending list. The three planted
+faults of the channel and the layout fault of tnet were caught. The worst corner is named; the
+datasheet (doc/results.rst) gives every row at every corner.
 
 | Row | Limit | Extracted core | Where | Status |
 |---|---|---|---|---|
-| conversion gain, typical | 4 kOhm min | 10.68 kOhm | typical | met |
-| conversion gain, every corner | 4 kOhm min | 5.78 kOhm | fast_hot | met |
-| core loop phase margin, both LO extremes | 50 deg min | 56.1 deg | slow_cold, trough | met |
+| conversion gain, typical | 4 kOhm min | 10.67 kOhm | typical | met |
+| conversion gain, every corner | 4 kOhm min | 5.76 kOhm | fast_hot | met |
+| core loop phase margin, both LO extremes | 50 deg min | 56.2 deg | slow_cold, trough | met |
 | common-mode loop phase margin | 50 deg min | 67.9 deg | fast | met |
-| start-up, CM, LO swing and IF tone within 1 dB | 5 us max | 4.3 us | slow_cold | met |
+| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.96 us | slow_cold | met |
 | gate headroom below vdd | 0 mV min | 257 mV | slow | met |
 | triode margin, from M1's own threshold | 0 mV min | 22.3 mV | slow_cold | met |
-| supply rejection, DC to 20 MHz | 34 dB min | 36.6 dB | slow_cold | met |
-| supply rejection, 20 mismatch samples at every corner | 34 dB min | 26.9 dB | slow_cold, sample 15 | unmet, pending |
-| test-mode gain error, sequencer through d_cosim, dark hold | 10% max | 1.00% | slow_cold | met |
+| supply rejection, DC to 20 MHz | 34 dB min | 39.2 dB | slow | met |
+| supply rejection, 20 mismatch samples at every corner | 34 dB min | 35.9 dB | fast_hot, sample 6 | met |
+| test-mode gain error, sequencer through d_cosim, dark hold | 10% max | 0.92% | slow_cold | met |
 | input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.85 pA/rtHz | typical, crest | met (stretch 5 met) |
 | supply current, test mode off | 12 mA max | 6.98 mA | typical | met |
 | IIP3, model | 5 uA min | 41.4 uA | slow_cold | met (stretch 10 met) |
@@ -109,36 +108,42 @@ gives every row at every corner.
 | routed sequencer, violations | 0 max | 0 | | met |
 | sequencer slack, slow, 5% derate | 0 ns min | 0.42 ns | | met |
 | sequencer slack, fast, 5% derate | 0 ns min | 0.18 ns | | met |
-| IF output offset, untrimmed | reported | 1.21 mV sigma | 20 samples | reported |
+| IF output offset, untrimmed | reported | 0.94 mV sigma | 20 samples | reported |
 
 The phase margins are the combined return ratio of a voltage and a current injection at the
-break. The voltage injection alone reads 10 to 11 deg more at the trough (65.9 deg at slow_cold).
-The supply rejection's mismatch run reads 26.9 dB at slow_cold (9 of 20 samples under 34 dB) and
-33.8 dB at slow (1 sample), and meets 34 dB at typical (36.2 dB), fast (37.4 dB) and fast_hot
-(35.4 dB). Its design fix is not made yet. The schematic alone was not rerun for this table.
+break. The voltage injection alone reads 10 to 11 deg more at the trough. The supply rejection's
+mismatch run reads 36.95, 36.19, 37.78, 36.58 and 35.91 dB in its worst sample at typical, slow,
+fast, slow_cold and fast_hot, after three changes that followed from probe runs with one block or
+one branch at a time on a quiet copy of vdd (design notes, "Mismatch at every corner"): the dc
+servo's reference vcr on rppd, the bias block's mirrors held in saturation at slow, and a 22 pF
+gate capacitor for the core tails. The plan's 40 dB is not reached in the worst sample at any
+corner. Start-up is read against a run that starts from the settled operating point, because the
+servo still moves the outputs at the end of the 8 us ramp run. The schematic alone was not rerun
+for this table.
 
-The conversion gain on the extracted core is 10.68, 11.68, 8.37, 14.71 and 5.78 kOhm at typical,
+The conversion gain on the extracted core is 10.67, 11.66, 8.37, 14.71 and 5.76 kOhm at typical,
 slow, fast, slow_cold and fast_hot. At typical it rises with the gate drive amplitude VA at 10.29 kOhm
 per 100 mV from 32 to 148 mV (0.33 to 1.53 times the nominal 97 mV), but bends by 7 % over that
 span, so the straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted,
-with only the tail fingers merged).
+with only the tail fingers merged, not rerun since).
 The real-number model (model/susfmtia_model.sv), with parameters from block runs at each corner,
 reads 1 to 4 % above the transistors' conversion gain at every corner (0.12 to 0.30 dB), and its
 two-tone test gives IIP3 of 41.4 (slow_cold) to 77.9 uA (fast_hot). The IF output offset is the
 differential DC at ifp and ifn in the dark, with no trim. The dc servo holds the core outputs near
 its own offset, which is why the figure is far below the first cut's 34.5 mV. The conversion bench
-also prints the DC at the IF output with the photodiode's DC present (if_dc_mv, 0.47 mV at
-typical at 1.6 uA, extracted), and `make rated` prints it at the rated 2.4 uA.
+also prints the DC at the IF output with the photodiode's DC present (if_dc_mv, 0.30 mV at
+typical at 1.6 uA, extracted), and `make rated`
+prints it at the rated 2.4 uA.
 
 Own rows (signoff/susfmtia.toml), extracted, from the same run: the dc servo's loop margin
-71.2 deg (slow_cold, crest) with crossovers of 33 to 130 kHz, its start-up 14.8 us to 1 %
-(fast_hot, limit 50 us), its integrator's saturation margin 28.4 mV at fast_hot and 113.6 mV in
+70.9 deg (slow_cold, crest) with crossovers of 33 to 130 kHz, its start-up 14.8 us to 1 %
+(fast_hot, limit 50 us), its integrator's saturation margin 73.7 mV at fast_hot and 91.1 mV in
 the worst of 20 samples at typical (limit 20 mV), held gate-drive extremes within 2.0 % of the
-running swing. The gate ripple reads
-0.55 V/V at fast_hot against 0.02 V/V and stays open, and so does the core tails' supply
-sensitivity (76 to 97 %/V up to 20 MHz against 10 %/V, `make core-tails`). The drawn blocks pass
-DRC and LVS in their own configurations: core_amp (A0 49.6 to 83.4, 24,290 um2), cmfb
-(3,437 um2) and tnet (1,437 um2). Block runs outside CI are recorded in doc/runs.
+running swing. The gate ripple reads 0.55 V/V at fast_hot against 0.02 V/V and stays open, and
+so does the core tails' supply sensitivity (50 to 68 %/V up to 20 MHz against 10 %/V,
+`make core-tails`). The drawn blocks pass DRC and LVS in their own configurations: core_amp
+(A0 49.7 to 83.4, 47,520 um2), cmfb (3,437 um2) and tnet (1,437 um2). Block runs outside CI
+are recorded in doc/runs.
 
 ## Use
 
@@ -150,7 +155,7 @@ which `make test` prints.
 
     make sim     # the channel at typical, printing the conversion gain
     make test    # the measurement code's tests, then signoff run on every configuration
-                 # 34 to 35 minutes on 8 cores and 162 to 166 CPU minutes in the last two clean-clone runs; not timed on 2 cores
+                 # 20.4 minutes on 8 cores and 105.6 CPU minutes in the last clean-clone run; not timed on 2 cores
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
 `make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
