@@ -589,36 +589,40 @@ run is the supply ramp from 0 V over 8 us, read against those values.
      - Final common mode
      - Final IF tone
    * - typical
-     - 3.5 us
-     - 3.09 us
+     - 2.80 us
+     - 2.75 us
      - 307.3 mV
      - 16.91 mV
    * - slow
-     - 4.2 us
-     - 4.08 us
+     - 3.56 us
+     - 3.56 us
      - 286.0 mV
-     - 18.49 mV
+     - 18.48 mV
    * - fast
-     - 2.7 us
-     - 2.09 us
+     - 2.10 us
+     - 1.90 us
      - 330.2 mV
-     - 13.25 mV
+     - 13.26 mV
    * - slow_cold
-     - 4.7 us
-     - 4.65 us
+     - 3.96 us
+     - 3.96 us
      - 282.3 mV
      - 23.32 mV
    * - fast_hot
-     - 2.4 us
-     - 1.89 us
+     - 2.10 us
+     - 1.72 us
      - 297.7 mV
-     - 9.14 mV
+     - 9.11 mV
 
-These come from ``signoff sim signoff/susfmtia.toml startup`` at commit fe702d9 (core, CMFB and
-T-networks extracted, the rest schematic). A scratch copy of the deck run to 16 us at slow_cold reads
-the same 4.7 us and the same common-mode time (4.6502 us), so the figure no longer depends on where
-the run stops. slow_cold keeps 0.3 us against the specification's 5 us. The latest of the three
-times is the IF tone, which follows the output common mode while the vcm filter settles.
+These come from the clean-clone ``.ci/run`` of commit 90a916a (core, CMFB and T-networks
+extracted, the rest schematic). On the design before the core's larger gate capacitor (commit
+fe702d9), the same deck read 4.7 us at slow_cold, the figure that the 16 us run of the old deck had
+given, and a scratch copy of the new deck run to 16 us read the same 4.7 us and the same
+common-mode time (4.6502 us), so the figure no longer depends on where
+the run stops. The start-up became faster with the core's 22 pF gate capacitor behind 21 kOhm
+(attempt 9 of the supply-rejection attempts), and slow_cold now keeps 1.0 us against the
+specification's 5 us. At slow and slow_cold the common mode is the latest of the three times,
+elsewhere the IF tone, which follows the common mode while the vcm filter settles.
 
 Core amplifier revision
 -----------------------
@@ -1270,13 +1274,13 @@ with beta R over the corners by design.
 CPU by bench
 ~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit 20ea48b (empty HOME, `make test` on 8 cores) took 34.7
-minutes of wall time and 161.6 CPU minutes (159.2 user, 2.4 system), against 521 CPU minutes for
-9da2283. The longest single simulation was the testmode deck at fast, 10.0 CPU minutes. The
-table below was sampled from /proc every 2 s during that run, by the working folder of each
-process. It holds 139.2 of the 161.6 minutes. The rest is the sequencer fault's rerun, whose
-copy of the project lies outside the clone (about 9 minutes of Icarus, as in the bench's own
-run), the stock flow, which runs in its own folder, and processes shorter than one sample.
+The clean-clone ``.ci/run`` of commit 90a916a (empty HOME, `make test` on 8 cores) took 20.4
+minutes of wall time and 105.6 CPU minutes (103.3 user, 2.3 system), against 161.6 CPU minutes
+for 20ea48b on the same kind of machine in the previous session. The longest single simulation was
+the testmode deck at fast, 7.1 CPU minutes. The table below was sampled from /proc every 2 s
+during that run, by the working folder of each process. It holds 89.3 of the 105.6 minutes. The
+rest is the three planted faults' reruns, whose copies of the project lie outside the clone, the
+stock flow, which runs in its own folder, and processes shorter than one sample.
 
 .. list-table::
    :header-rows: 1
@@ -1287,76 +1291,56 @@ run), the stock flow, which runs in its own folder, and processes shorter than o
      - Longest run
    * - testmode
      - 5
-     - 48.7
-     - 10.0 (fast)
-   * - startup
+     - 32.7
+     - 7.1 (fast)
+   * - startup, the settled run and the ramp run
      - 5
-     - 22.6
-     - 4.6 (fast_hot)
+     - 15.1
+     - 3.2 (fast_hot)
    * - model (block runs, model in Icarus and Verilator, conversion and psrr decks)
      - 5
-     - 11.1
-     - 2.4 (fast_hot)
-   * - sequencer (Icarus and Verilator around the model, reset test)
+     - 7.6
+     - 0.5 (slow_cold, conversion deck)
+   * - sequencer's Icarus run around the model
      - 1
-     - 10.6
-     - 9.1 (Icarus)
+     - 4.9
+     - 4.9
    * - psrr, nominal and 20 samples at every corner
      - 105
-     - 9.9
-     - 0.2
-   * - lodrive
-     - 5
-     - 7.9
-     - 1.6 (slow_cold)
-   * - loop
-     - 10
-     - 6.5
-     - 0.7 (fast, crest)
-   * - iip3 (block runs and the model's two-tone test)
-     - 5
-     - 5.1
-     - 1.1 (fast)
-   * - servo_startup
-     - 5
-     - 3.7
-     - 0.8 (slow)
-   * - LO limiter fault (conversion at every corner)
-     - 5
-     - 3.3
-     - 0.7 (slow)
+     - 5.6
+     - 0.1
    * - conversion
      - 5
-     - 3.1
-     - 0.7 (slow_cold)
+     - 4.4
+     - 0.5 (fast)
+   * - loop
+     - 10
+     - 4.4
+     - 0.7 (slow, crest)
+   * - lodrive
+     - 5
+     - 4.2
+     - 0.9 (fast)
+   * - iip3 (block runs and the model's two-tone test)
+     - 5
+     - 2.9
+     - 0.3 (fast, LO block run)
+   * - servo_startup
+     - 5
+     - 2.6
+     - 0.6 (typical)
    * - noise
      - 2
-     - 2.0
-     - 1.0
-   * - DRC, LVS and extraction of core_amp, cmfb and tnet
+     - 1.2
+     - 0.7
+   * - servo_loop, servo_rails, cmloop, offset, supply, the block rows of core_amp and cmfb, DRC,
+       LVS and extraction
      -
-     - 1.4
-     - 0.6 (core_amp DRC)
-   * - servo_rails, servo_loop, cmloop, offset, supply and the block rows of core_amp and cmfb
-     -
-     - 2.7
-     - 0.4 (supply)
-   * - sequencer fault, the part inside the clone
-     - 1
-     - 0.3
-     -
-   * - servo fault (servo_rails at every corner)
-     - 5
-     - 0.2
-     - 0.0
+     - 3.4
+     - 0.4 (core_amp DRC)
 
-A second clean-clone run, of commit b309452, whose changes after 20ea48b are documents and one
-reader function of the margin command, gave every figure of the results table to the last digit,
-in 33.9 minutes and 166.4 CPU minutes, with testmode at fast again the longest run (10.7 minutes).
-
-The testmode deck, at 2.31 us and a 40 ps step, is a third of the budget. Its five runs take
-9.5 to 10 minutes each, so a machine that runs ngspice a third slower than this one would bring
-the longest run to the 15-minute bound.
+The settled run adds about a third to the start-up bench. The testmode deck is still a third of
+the budget, with its longest run at half the 15-minute bound.
 
 Simulator checks
 ----------------
