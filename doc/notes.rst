@@ -615,11 +615,11 @@ run is the supply ramp from 0 V over 8 us, read against those values.
      - 9.11 mV
 
 These come from the clean-clone ``.ci/run`` of commit 90a916a (core, CMFB and T-networks
-extracted, the rest schematic). On the design before the core's larger gate capacitor (commit
-fe702d9), the same deck read 4.7 us at slow_cold, the figure that the 16 us run of the old deck had
-given, and a scratch copy of the new deck run to 16 us read the same 4.7 us and the same
-common-mode time (4.6502 us), so the figure no longer depends on where
-the run stops. The start-up became faster with the core's 22 pF gate capacitor behind 21 kOhm
+extracted, the rest schematic). A scratch copy of the deck with the ramp run extended to 16 us
+reads the same 3.96 us at slow_cold on that design, with the same common-mode time (3.9615 us),
+so the figure no longer depends on where the run stops. On the design before the core's larger
+gate capacitor (commit fe702d9) the new deck read 4.7 us at slow_cold, the figure that a 16 us
+run of the old deck had given, and its 16 us copy read 4.7 us as well. The start-up became faster with the core's 22 pF gate capacitor behind 21 kOhm
 (attempt 9 of the supply-rejection attempts), and slow_cold now keeps 1.0 us against the
 specification's 5 us. At slow and slow_cold the common mode is the latest of the three times,
 elsewhere the IF tone, which follows the common mode while the vcm filter settles.
@@ -1276,7 +1276,7 @@ CPU by bench
 
 The clean-clone ``.ci/run`` of commit 90a916a (empty HOME, `make test` on 8 cores) took 20.4
 minutes of wall time and 105.6 CPU minutes (103.3 user, 2.3 system), against 161.6 CPU minutes
-for 20ea48b on the same kind of machine in the previous session. The longest single simulation was
+for 20ea48b in the previous session's clean-clone run. The longest single simulation was
 the testmode deck at fast, 7.1 CPU minutes. The table below was sampled from /proc every 2 s
 during that run, by the working folder of each process. It holds 89.3 of the 105.6 minutes. The
 rest is the three planted faults' reruns, whose copies of the project lie outside the clone, the
