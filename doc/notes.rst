@@ -1091,8 +1091,8 @@ triode margin falls by as much.
      - 227.3 mV
      - 70.0 mV
 
-At the ff, 0 C, wcs, 1.26 V crossing the triode margin reads 16.5 mV and the gate headroom
-457.6 mV (``signoff sim benches/crossings.toml lodrive --corner ff_cold_wcs`` on commit 711d45d).
+At the ff, 0 C, wcs, 1.26 V crossing the triode margin reads 16.4 mV and the gate headroom
+457.6 mV (``make crossings`` on commit 53ea3a0, doc/runs/crossings.rst).
 
 Verification budget
 -------------------
