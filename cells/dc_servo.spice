@@ -28,7 +28,7 @@ xcint vint vcr cap_cmim w=72u l=72u                      ; 8 pf to vcr, so vint 
 * slow_cold, which left the steering tails in triode, and 0.18 v low at fast_hot, near the
 * integrator's lower rail.
 xmcr vcr ib vdd vdd sg13_lv_pmos w=1u l=4u               ; 1 ua
-xrcr vcr vss vss rppd w=0.5u l=420u                      ; about 220 kohm, vcr 0.21 to 0.26 v over the corners
+xrcr vcr vss vss rppd w=0.5u l=420u                      ; about 220 kohm, vcr 0.23 to 0.26 v over the corners
 
 * steering pair
 * Each side has its own 4 ua tail and the degeneration sits between the sources. With light

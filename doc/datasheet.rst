@@ -204,7 +204,7 @@ self-cascoded sinks on inp and inn. Two 4 uA pedestals from vdd give back to eac
 sink takes at rest, so no servo current flows through the T-networks in the dark. The sink gates
 are filtered at about 2 MHz to keep the mirror noise off the inputs.
 
-The steering pair's reference vcr comes from 1 uA into a 220 kOhm rppd and lies between 0.21
+The steering pair's reference vcr comes from 1 uA into a 220 kOhm rppd and lies between 0.23
 and 0.26 V at every corner, which leaves the steering tails in saturation at slow_cold and the
 integrator 74 mV from its lower rail at fast_hot.
 

@@ -272,7 +272,7 @@ voltages. The later probes below show the cause: vcr sets the steering pair's so
 every millivolt on vcr comes off the 4 uA tails' headroom. vcr was 1 uA into a 200 kOhm rhigh,
 which spread from 0.18 V at fast_hot to 0.33 V at slow_cold, so the tails sat in triode at
 slow_cold while the integrator's lower rail had only 28 mV at fast_hot. vcr now comes from a
-220 kOhm rppd and lies between 0.21 and 0.26 V at every corner.
+220 kOhm rppd and lies between 0.23 and 0.26 V at every corner.
 
 Paths at the worst corner and the worst sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
