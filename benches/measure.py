@@ -240,11 +240,9 @@ def startup(time, common, drive, output, start, tolerance, freq, share, tone_fre
     common_final, swing_final, tone_final = reference or (None, None, None)
     common_time = settle(time, common, start, tolerance, common_final)
     ends, swings = envelope(time, drive, freq, start)
-    if swing_final is None:
-        swing_final = swings[-1]
-        if swing_final <= 0:
-            raise MeasureError("the gate drive has no swing at the end of the run")
-    drive_time = settle(ends, swings, start, share * swing_final, swing_final)
+    if swing_final is None and swings[-1] <= 0:
+        raise MeasureError("the gate drive has no swing at the end of the run")
+    drive_time = settle(ends, swings, start, share * (swing_final or swings[-1]), swing_final)
     tone_time = tone_settle(time, output, tone_freq, start, decibels, tone_final)
     return max(common_time, drive_time, tone_time), common_time, drive_time, tone_time
 

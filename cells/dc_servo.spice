@@ -24,9 +24,9 @@ xmlb vint odiode vss vss sg13_lv_nmos w=1u l=20u
 xcint vint vcr cap_cmim w=72u l=72u                      ; 8 pf to vcr, so vint starts equal to vcr
 
 * control reference
-* vcr comes from rppd, which spreads far less over the corners than rhigh. On rhigh it rose to 0.33 v at
-* slow_cold, which left the steering tails in triode, and fell to 0.18 v at fast_hot, near the
-* integrator's lower rail.
+* vcr comes from rppd, which spreads far less over the corners than rhigh. On rhigh it
+* rose to 0.33 v at slow_cold, which left the steering tails in triode, and fell to 0.18 v
+* at fast_hot, near the integrator's lower rail.
 xmcr vcr ib vdd vdd sg13_lv_pmos w=1u l=4u               ; 1 ua
 xrcr vcr vss vss rppd w=0.5u l=420u                      ; about 220 kohm, vcr 0.23 to 0.26 v over the corners
 
