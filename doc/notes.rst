@@ -489,7 +489,7 @@ seven of the 40 runs at slow and slow_cold lost their operating point, so it was
      - Result
    * - 8
      - the bias block's cascode-bias resistor from 24 to 37 kOhm (rppd 70 um), so the lower devices
-       of every output sit near 0.2 V, 40 to 100 mV into saturation at every corner (adopted); the
+       of every output sit near 0.2 V, 35 to 85 mV into saturation at every corner (adopted); the
        LO driver's output cascode keeps 39 mV at slow
      - ripple on the servo's 10 uA 0.27 uA/V at slow. Worst of 20 samples: slow 34.34 dB (sample
        17), slow_cold 34.56 dB (sample 14, 15.9 MHz), typical 36.07 dB, fast 37.08 dB, fast_hot
