@@ -754,7 +754,7 @@ read VA 97.01 mV and a mean of 460.8 mV, against 97.03 mV and 459.4 mV from the 
 the same 100 MHz output at the core within 0.5 %, while the 10 MHz product at the core output was
 6.8 % above the transistors'. With G0 from the waveform the model read 11.14 kOhm. The core's gain
 falls from 67.7 at DC to 61 at 100 MHz through a doublet near 55 MHz, which a four-pole fit missed
-by 5.6 % at 100 MHz; the fit with two zeros and five poles is within 3.5 % up to |A| = 0.1 and
+by 5.6 % at 100 MHz; the fit with two zeros and five poles is within 3.5 % down to a gain magnitude of 0.1 and
 1.3 % at 100 MHz, and the model then read 10.95 kOhm (0.25 dB).
 
 The model bench at every corner (``signoff sim signoff/susfmtia.toml model`` on commit 566c50d,
