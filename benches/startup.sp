@@ -21,7 +21,8 @@ clo loc lo 10p
 .tran {max_step} 8u 0 {max_step} uic
 .control
 * settled reference: the servo has removed the photodiode's dc at the operating point, and a
-* short run from there brings the lo swing and the if tone to their final values
+* short run from there brings the lo swing and the if tone to their final values. Its step is
+* fixed here, because max_step reaches only the ramp run below.
 alterparam ramp=0
 reset
 tran 400p 1.5u 0 400p

@@ -4,7 +4,7 @@
 xmref ib ib vdd vdd sg13_lv_pmos w=5u l=0.5u             ; 10 ua diode, same length and density as the tails
 * The tail gates are filtered from the diode and held to vdd by the capacitor, because the route
 * capacitance on ib would otherwise put supply ripple on every tail above a few mhz.
-xrf ib bp vss rhigh w=1u l=15u                           ; about 21 kohm, pole near 0.35 mhz with xcf, as fast to start as before
+xrf ib bp vss rhigh w=1u l=15u                           ; about 21 kohm, pole near 0.35 mhz with xcf, so the tails follow the supply ramp
 * three units, because one mim may not exceed 5625 um2
 xcf0 bp vdd cap_cmim w=70u l=70u                         ; 22 pf in all to vdd, against the tails' gate-drain coupling
 xcf1 bp vdd cap_cmim w=70u l=70u
