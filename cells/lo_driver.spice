@@ -2,26 +2,28 @@
 
 * constant-gm core
 * Both mirrors are low-voltage cascodes. Without them the core current moves about 40 %/V with vdd
-* through the output conductance of mp1 and mn2.
+* through the output conductance of mp1 and mn2. Every current source and cascode keeps at least
+* 20 mV of VDS - VDSAT at every corner (lo_sat bench); the pmos mirror runs near 0.15 V of
+* overdrive so that its VSG leaves room for the nmos cascodes below npg at fast_hot.
 xmn1 ncgx ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; sets beta, about 13 ua at typical
-xmnc1 ncg vbn ncgx vss sg13_lv_nmos w=8u l=1u           ; cascode, weak inversion
+xmnc1 ncg vbn ncgx vss sg13_lv_nmos w=32u l=1u ng=4     ; cascode, wide for low vdsat
 xmn2 npgx ncg nrs vss sg13_lv_nmos w=6.8u l=1u ng=4     ; k = 4
-xmnc2 npg vbn npgx vss sg13_lv_nmos w=32u l=1u ng=4    ; same density as xmnc1
+xmnc2 npg vbn npgx vss sg13_lv_nmos w=64u l=1u ng=8    ; wide, low vgs lifts npgx for mn2
 xrs1 nrs nrs1 vss rhigh w=1u l=1.8u                    ; three units, 8.5 kohm
 xrs2 nrs1 nrs2 vss rhigh w=1u l=1.8u
 xrs3 nrs2 vss vss rhigh w=1u l=1.8u
-xmp1 ncgp npg vdd vdd sg13_lv_pmos w=8u l=2u            ; long for mirror accuracy
-xmpc1 ncg vbp ncgp vdd sg13_lv_pmos w=32u l=1u ng=2    ; wide, low vsg keeps mp1 in saturation
-xmp2 npgp npg vdd vdd sg13_lv_pmos w=8u l=2u
-xmpc2 npg vbp npgp vdd sg13_lv_pmos w=32u l=1u ng=2
+xmp1 ncgp npg vdd vdd sg13_lv_pmos w=32u l=2u ng=4      ; long for mirror accuracy, wide for 0.15 v vov
+xmpc1 ncg vbp ncgp vdd sg13_lv_pmos w=64u l=1u ng=4    ; wide, low vsg keeps mp1 in saturation
+xmp2 npgp npg vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+xmpc2 npg vbp npgp vdd sg13_lv_pmos w=64u l=1u ng=4
 
 * cascode bias
-xmbn vbn npg vdd vdd sg13_lv_pmos w=8u l=2u            ; core copy
-xrbn vbn vbnd vss rhigh w=0.5u l=2.6u                  ; 8 kohm, about 0.2 v across mn2
+xmbn vbn npg vdd vdd sg13_lv_pmos w=32u l=2u ng=4      ; core copy
+xrbn vbn vbnd vss rhigh w=0.5u l=1.3u                  ; 4.5 kohm, splits the room of mn1 and mnc1 at fast_hot
 xmbnd vbnd vbnd vss vss sg13_lv_nmos w=1.7u l=1u       ; as xmn1
 xmbp vbp ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; core copy
-xrbp vbpd vbp vss rhigh w=0.5u l=1.5u                  ; 5 kohm, kept small for the top cascode
-xmbpd vbpd vbpd vdd vdd sg13_lv_pmos w=8u l=2u         ; as xmp2
+xrbp vbpd vbp vss rhigh w=0.5u l=3.6u                  ; 11 kohm, splits the room of mp2 and mpc2
+xmbpd vbpd vbpd vdd vdd sg13_lv_pmos w=32u l=2u ng=4   ; as xmp2
 
 * start-up
 xmsu1 nstart vss vdd vdd sg13_lv_pmos w=0.5u l=10u     ; weak pull-up, about 2 ua
@@ -52,16 +54,18 @@ xrlolow4 lolow3 lolow4 vss rhigh w=0.5u l=16.2u
 xrlolow5 lolow4 vss vss rhigh w=0.5u l=16.2u
 
 * limiter
-xmptd ntdp npg vdd vdd sg13_lv_pmos w=8u l=2u           ; copy of the core current
-xmptdc ntd vbp ntdp vdd sg13_lv_pmos w=16u l=0.5u      ; cascode, ntd sits far below vdd
+xmptd ntdp npg vdd vdd sg13_lv_pmos w=32u l=2u ng=4     ; copy of the core current
+xmptdc ntd vbp ntdp vdd sg13_lv_pmos w=32u l=0.5u ng=2 ; cascode, wide so mptd keeps its room
 xmntd ntd ntd ntdmid vss sg13_lv_nmos w=16u l=0.5u ng=2 ; reference for the tail pair below
-xmntdbase ntdmid ntd vss vss sg13_lv_nmos w=4u l=3u
+xmntdbase ntdmid ntd vss vss sg13_lv_nmos w=16u l=3u ng=2 ; as one finger pair of the tail base
 xcntd ntd vss cap_cmim w=40u l=40u                     ; 2.4 pf, tail swing kicks the gate under 2 mv
 
 * The tail is a self-cascode because its current must not move with the tail node. The tail
 * swings 0.25 V between the two lo states, and any current step shifts top and so the trough.
+* Its base is wide enough that tailmid stays near 0.1 to 0.2 V and the upper part keeps
+* 40 mV of saturation at the trough at fast_hot, where the tail sits 0.3 V above vss.
 xmtail tail ntd tailmid vss sg13_lv_nmos w=96u l=0.5u ng=12 ; 6x, 78 ua at typical, cascode part
-xmtailbase tailmid ntd vss vss sg13_lv_nmos w=24u l=3u ng=6 ; long base, 0.12 to 0.25 v at tailmid
+xmtailbase tailmid ntd vss vss sg13_lv_nmos w=96u l=3u ng=12 ; long base, 6x the reference's
 xmlo vgdummy lo tail vss sg13_lv_nmos w=16u l=0.3u ng=4 ; small, the off gate couples little lo
 xmref vg ref tail vss sg13_lv_nmos w=16u l=0.3u ng=4
 xrla top vg vss rhigh w=1u l=1.4u                      ; 2.2 kohm, i*r about 170 mv
@@ -73,9 +77,18 @@ xmdummyb vss vgdummy vss vss sg13_lv_nmos w=6u l=0.5u
 xcdummy vgdummy vss cparasitic c=20f                   ; as the vg wiring
 
 * level shift and replica
-* The top source is trimmed a little below 2x tail so the trough sits at vth + 70 mV.
-xmtop topp npg vdd vdd sg13_lv_pmos w=94u l=2u ng=12   ; about 2x tail
-xmtopc top vbp topp vdd sg13_lv_pmos w=192u l=0.5u ng=24 ; wide for the 0.3 v left at slow
+* The top source is trimmed a little below 2x tail so the trough sits at vth + 70 mV. The crest
+* of vg is node top, which leaves only 0.2 V for the top source at fast_hot and 1.14 V, so the
+* source is one wide pmos without a cascode, on its own diode: its 0.17 V of VDSAT stays 20 mV
+* inside that room. Its gate is held to vdd by 5.4 pF of mim and about 10 pF of gate oxide,
+* because its drain-gate capacitance pulls ntg off vdd when vdd ripples against a quiet top,
+* and gm times the impedance at top turns every millivolt there into about six at vg.
+xmtn ntgx ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; core copy into the top source's diode
+xmtnc ntg vbn ntgx vss sg13_lv_nmos w=32u l=1u ng=4     ; cascode, as xmnc1
+xmtd ntg ntg vdd vdd sg13_lv_pmos w=80u l=2u ng=8       ; diode, 10 um fingers as xmtop
+xmtop top ntg vdd vdd sg13_lv_pmos w=940u l=2u ng=94   ; 11.75x the diode, about 2x tail
+xcntg ntg vdd cap_cmim w=60u l=60u                     ; 5.4 pf
+xmcntg vdd ntg vdd vdd sg13_lv_pmos w=90u l=10u ng=9   ; gate-oxide capacitor, about 10 pf
 xctop top vss cap_cmim w=60u l=60u                     ; 5.3 pf, absorbs switching current and top-source ripple above 3 mhz
 xrt top rgate vss rhigh w=1u l=1.4u                    ; equal to the loads
 xreplica rgate rgate rsource vss sg13_lv_nmos w=24u l=0.5u ng=4 ; four shunt fingers, vov about 70 mv
@@ -93,8 +106,8 @@ xcmiller sinkgate rsource cap_cmim w=14u l=14u         ; 0.3 pf, sets the loop b
 xcout rsource vss cap_cmim w=20u l=20u                 ; 0.6 pf against lo kicks
 
 * supply decoupling
-* The pmos gates are held to vdd so their vsg stays still when vdd ripples. The top source has
-* only 0.3 V and runs near triode, so a few percent of vbp error above 1 MHz moves top by 10 mV/V.
+* The pmos gates are held to vdd so their vsg stays still when vdd ripples; vbp sets the room of
+* every mirror pmos under its cascode.
 * npg keeps 0.6 pF because more holds the core off at slow_cold start-up.
 xcnpg npg vdd cap_cmim w=20u l=20u                     ; 0.6 pf
 xcvbp vbp vdd cap_cmim w=40u l=40u                     ; 2.4 pf
