@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
 
-.PHONY: all pdk gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results k1-sweep flow clean
+.PHONY: all pdk gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results k1-sweep gain-supply flow clean
 
 all: test
 
@@ -93,11 +93,21 @@ k1-sweep: extract
 	$(PYTHON) doc/k1_plot.py build/k1_sweep.log doc/plots/k1_va.png
 	mv build/k1_sweep.rst doc/runs/k1_sweep.rst
 
+# conversion gain at each corner's supply and 5 % either side, and the am sidebands of 20 mv of
+# supply ripple at 1 mhz at typical and fast_hot; outside CI
+gain-supply: extract
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml gain_supply -j $(JOBS) --corner $(ALL_CORNERS) --at supply_scale=0.95,1,1.05 --out build/gain_supply | tee build/gain_supply.log
+	$(SIGNOFF) sim signoff/susfmtia.toml am_sideband -j $(JOBS) --corner typical,fast_hot --out build/am_sideband | tee build/am_sideband.log
+	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log
+	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log --record "make gain-supply" > build/gain_supply.rst
+	mv build/gain_supply.rst doc/runs/gain_supply.rst
+
 # each block's shortest bench at the corners that cross the specification's ranges
 CROSSINGS := --corner ss_hot_bcs,ff_cold_wcs -j $(JOBS)
 crossings: pdk
 	mkdir -p build
-	$(SIGNOFF) sim benches/crossings.toml conversion lodrive cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim benches/crossings.toml conversion lodrive lo_sat cmloop ifbuf_ac injector_dc lo_sweep servo_rails core_block $(CROSSINGS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim benches/crossings.toml loop servo_loop $(CROSSINGS) --at lo_extreme=-1,1 --out build/crossings_loop | tee build/crossings_loop.log
 	$(PYTHON) doc/tabulate.py "Crossing runs" "make crossings" build/crossings.log build/crossings_loop.log > build/crossings.rst && mv build/crossings.rst doc/runs/crossings.rst
 
