@@ -94,11 +94,11 @@ k1-sweep: extract
 	mv build/k1_sweep.rst doc/runs/k1_sweep.rst
 
 # conversion gain at each corner's supply and 5 % either side, and the am sidebands of 20 mv of
-# supply ripple at 1 mhz at typical and fast_hot; outside CI
+# supply ripple at 1 mhz at typical, slow (the largest sensitivity) and fast_hot; outside CI
 gain-supply: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml gain_supply -j $(JOBS) --corner $(ALL_CORNERS) --at supply_scale=0.95,1,1.05 --out build/gain_supply | tee build/gain_supply.log
-	$(SIGNOFF) sim signoff/susfmtia.toml am_sideband -j $(JOBS) --corner typical,fast_hot --out build/am_sideband | tee build/am_sideband.log
+	$(SIGNOFF) sim signoff/susfmtia.toml am_sideband -j $(JOBS) --corner typical,slow,fast_hot --out build/am_sideband | tee build/am_sideband.log
 	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log
 	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log --record "make gain-supply" > build/gain_supply.rst
 	mv build/gain_supply.rst doc/runs/gain_supply.rst
