@@ -56,15 +56,17 @@ xrlolow5 lolow4 vss vss rhigh w=0.5u l=16.2u
 * limiter
 xmptd ntdp npg vdd vdd sg13_lv_pmos w=32u l=2u ng=4     ; copy of the core current
 xmptdc ntd vbp ntdp vdd sg13_lv_pmos w=32u l=0.5u ng=2 ; cascode, wide so mptd keeps its room
-xmntd ntd ntd ntdmid vss sg13_lv_nmos w=16u l=0.5u ng=2 ; reference for the tail pair below
+xmntd ntd ntd ntdmid vss sg13_lv_nmos w=32u l=1u ng=4   ; reference for the tail pair below
 xmntdbase ntdmid ntd vss vss sg13_lv_nmos w=16u l=3u ng=2 ; as one finger pair of the tail base
 xcntd ntd vss cap_cmim w=40u l=40u                     ; 2.4 pf, tail swing kicks the gate under 2 mv
 
 * The tail is a self-cascode because its current must not move with the tail node. The tail
 * swings 0.25 V between the two lo states, and any current step shifts top and so the trough.
 * Its base is wide enough that tailmid stays near 0.1 to 0.2 V and the upper part keeps
-* 40 mV of saturation at the trough at fast_hot, where the tail sits 0.3 V above vss.
-xmtail tail ntd tailmid vss sg13_lv_nmos w=96u l=0.5u ng=12 ; 6x, 78 ua at typical, cascode part
+* 24 mV of saturation at the trough at fast_hot, where the tail sits 0.3 V above vss. The upper
+* part is 1 um long: at 0.5 um the wide base let the tail current step between the two lo
+* states, and the held crest of the drive sat 12 mV below the running one at slow_cold.
+xmtail tail ntd tailmid vss sg13_lv_nmos w=192u l=1u ng=24 ; 6x, 78 ua at typical, cascode part
 xmtailbase tailmid ntd vss vss sg13_lv_nmos w=96u l=3u ng=12 ; long base, 6x the reference's
 xmlo vgdummy lo tail vss sg13_lv_nmos w=16u l=0.3u ng=4 ; small, the off gate couples little lo
 xmref vg ref tail vss sg13_lv_nmos w=16u l=0.3u ng=4
