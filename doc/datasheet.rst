@@ -37,7 +37,10 @@ LO and sum products ahead of the sampler.
 The LO driver's limiter runs from a constant-gm bias built on the same rhigh resistors as the
 T-network, so VA moves against beta R over the corners and partly cancels the spread of k1. A
 replica of M1 in the LO driver follows tmid, so the gate drive is referred to the triode
-device's own source.
+device's own source. Every current source and cascode of the LO driver stays in saturation at
+every corner down to 1.14 V (lo_driver_saturation, at least 20 mV of VDS - VDSAT); the crest of
+the gate drive leaves only 0.22 V below vdd at fast_hot, so the source that feeds it is one wide
+PMOS without a cascode.
 
 Blocks
 ------
@@ -362,18 +365,19 @@ ratio, which reads 10 to 11 deg below a voltage injection alone at the LO trough
 The extracted mismatch run keeps one mismatch draw for each unit of the core, as the schematic
 does.
 
-Supply rejection holds 34 dB in every one of the 100 mismatch samples, with 1.9 dB to spare at
-fast_hot (sample 6, 35.9 dB), and the nominal channel keeps 5.2 dB at slow. Two of the project's
-own figures remain open. The ripple on the triode gate drive is 0.55 V/V at fast_hot against a
-budget of 0.02 V/V (psrr bench, extracted), and the core tails' current moves 50 to 68 %/V of
-supply up to 20 MHz against a budget of 10 %/V (``make core-tails``, schematic).
+Supply rejection holds 34 dB in every one of the 100 mismatch samples, with 2.3 dB to spare at
+slow (sample 19, 36.3 dB), and the nominal channel keeps 4.6 dB at slow. Two of the project's
+own figures remain open. The ripple on the triode gate drive is 0.18 V/V at fast_hot (0.55 V/V
+before the LO driver's current sources were brought into saturation) against a budget of
+0.02 V/V (psrr bench, extracted), and the core tails' current moves 50 to 68 %/V of supply up to
+20 MHz against a budget of 10 %/V (``make core-tails``, schematic).
 
 Characteristic curves
 ---------------------
 
-Every curve below comes from one ``make curves`` on commit 90a916a, with the documents being
-edited in the working tree (so the plots read 90a916a-dirty), which ran the benches with
-``signoff sim`` on two cores and drew the plots from the runs' own output files. The core
+Every curve below comes from one ``make curves`` on a clean clone of commit eaad380, which ran
+the benches with ``signoff sim`` on two cores and drew the plots from the runs' own output
+files. The core
 amplifier, the CMFB and the T-networks ran from their extracted netlists and the other blocks
 from their schematics. The figures printed by these runs match the extracted figures in the
 results above.
@@ -385,9 +389,26 @@ Conversion gain
 
    ``signoff sim signoff/susfmtia.toml conversion -j 2 --corner typical,slow,fast,slow_cold,fast_hot``
 
-The gain is 10.67 kOhm at typical and spreads from 5.76 kOhm at fast_hot to 14.71 kOhm at
-slow_cold, 0.54 to 1.38 times the typical value. fast_hot keeps 1.76 kOhm above the
+The gain is 10.43 kOhm at typical and spreads from 5.62 kOhm at fast_hot to 14.07 kOhm at
+slow_cold, 0.54 to 1.35 times the typical value. fast_hot keeps 1.62 kOhm above the
 specification's 4 kOhm.
+
+Gain against supply
+~~~~~~~~~~~~~~~~~~~
+
+``make gain-supply`` runs the conversion bench from 0.95, 1 and 1.05 times each corner's supply
+(doc/runs/gain_supply.rst, commit 310c3b9, core, CMFB and T-networks extracted). The gain rises
+with supply by 0.63 % per % of supply at typical, 0.90 at slow (the most), 0.54 at fast, 0.78 at
+slow_cold and 0.59 at fast_hot, mostly through VA, which follows the limiter's tail current and
+the headroom of its loads.
+
+Supply ripple therefore modulates the IF tone. With 20 mV peak of sine ripple at 1 MHz on vdd
+(am_sideband bench, same run), the sidebands at 9 and 11 MHz read -44.6 and -43.3 dBc at
+typical, -41.5 and -40.8 dBc at slow and -44.6 and -44.3 dBc at fast_hot; m/2 from the
+sensitivity above predicts -45.7, -42.1 and -45.7 dBc, and the difference between the two
+sidebands shows some phase modulation beside the amplitude modulation. The ripple itself reaches the IF as
+0.07 to 0.09 mV at 1 MHz. A sensor logic that puts 20 mV on the supply thus sets a floor near
+-41 dBc beside the tone, which an ADC's window of whole periods of the ripple does not remove.
 
 Core loop gain
 ~~~~~~~~~~~~~~
@@ -398,9 +419,9 @@ Core loop gain
    --at lo_extreme=-1,1``, plotted at the corners of least margin and at fast_hot
 
 The loop gain is the return ratio combined from a voltage and a current injection at the core
-outputs. The margin is least at the LO trough, where R_F is lowest, with 56.2 deg at slow_cold
-and 62.3 deg at slow, and the trough crossovers lie at 330 to 390 MHz. At the crest the margin is
-98 to 136 deg. Above crossover the loop gain falls steadily to about -70 dB at 10 GHz, the end
+outputs. The margin is least at the LO trough, where R_F is lowest, with 55.2 deg at slow_cold
+and 64.4 deg at slow, and the trough crossovers lie at 300 to 390 MHz. At the crest the margin is
+93 to 136 deg. Above crossover the loop gain falls steadily to about -70 dB at 10 GHz, the end
 of the sweep.
 
 Supply rejection
@@ -412,16 +433,16 @@ Supply rejection
    --samples 0``, plotted at the worst corner
 
 Rejection is the differential IF output per volt of supply ripple, referred to 0 dB at 1 V/V.
-slow is the worst corner, with 39.2 dB at 0.20 MHz when lit (2.4 uA DC) at the LO crest,
+slow is the worst corner, with 38.6 dB at 0.20 MHz when lit (2.4 uA DC) at the LO crest,
 above the servo's crossover and near the corner of the vcm filter. Dark, the rejection stays above 51 dB at every
-corner, and lit at the crest is the worst case at every corner (40.0 to 45.3 dB elsewhere).
+corner, and lit at the crest is the worst case at every corner (40.4 to 43.0 dB elsewhere).
 
 .. figure:: plots/supply_rejection_mismatch.png
 
    ``signoff sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20``, fixed seeds
 
 The band spans the 20 mismatch samples at typical, each taken as the worst of the four cases at
-every frequency. The worst sample (17) reads 36.95 dB at 0.28 MHz. Above 10 MHz the samples
+every frequency. The worst sample (18) reads 37.23 dB. Above 10 MHz the samples
 spread again towards the band edge. The other corners' mismatch runs are in the results above.
 
 Input current noise

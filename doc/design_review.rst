@@ -289,9 +289,14 @@ and tried the project from a fresh clone.
    * - 24
      - The LO driver's current sources and cascodes leave saturation at slow and fast_hot.
      - minor
-     - Open: headroom for the cascode bias and the top source at 1.14 V, with an own saturation
-       row.
-     - Not built yet; gate_supply_ripple stays on the pending list.
+     - The top source is one wide pmos on its own diode without a cascode (top sits only 0.22 V
+       below vdd at fast_hot), the pmos mirror runs at half its former overdrive, the cascode
+       biases are re-split, the nmos cascodes widened and the limiter tail's base widened with
+       its upper part 1 um long (design notes, "LO driver in saturation").
+     - lo_driver_saturation (lo_sat bench) at every corner: least VDS - VDSAT 22.1 mV at fast_hot
+       and 28.9 to 36.8 mV elsewhere, in the clean-clone run of 892c019. gate_supply_ripple
+       falls from 0.55 to 0.18 V/V at fast_hot after three recorded attempts on the saturated
+       driver and stays on the pending list.
    * - 25
      - With PDK_ROOT on an empty folder the make targets fail with messages that never name the
        kit.

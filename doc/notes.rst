@@ -245,6 +245,179 @@ core outputs, the body effect of core input pairs whose wells sat on vdd, core t
 current through the T-networks moved by the gate ripple. The gate drive alone is the last of
 these, and with the dc servo in place it is the smallest (see below).
 
+LO driver in saturation
+-----------------------
+
+The lo_sat bench holds the LO at each extreme in the whole channel, dark and at 2.4 uA, and
+prints VDS - VDSAT (the model's own vdss) of every current source and cascode of the LO driver;
+the own row lo_driver_saturation asks for 20 mV at every corner, as the servo's rail row does.
+Self-cascode bases run below saturation by design and are left out. On the landed driver
+(commit b335156) the least margins were -41 mV at typical, -131 mV at slow, -27 mV at fast,
+-27 mV at slow_cold and -202 mV at fast_hot. At slow the top source's cascode had -131 mV, the
+top source -79 mV, the limiter tail's upper part -60 mV at the trough, the constant-gm nmos
+cascode -30 mV and the pmos mirror -31 mV; at fast_hot the same devices read -202, -144, -112,
+-147 and -49 mV. The pmos mirror ran at 0.31 V of overdrive (8/2 um at 13 uA at slow), so
+its VSG of 0.68 V put npg low enough to starve the nmos cascodes below it, and its own VDSAT of
+0.28 V was more than the 0.25 V that the cascode bias left it.
+
+The crest of vg is node top, and top must sit at tmid + VTH + 70 mV + 2 VA_peak: 0.86 V at slow
+and 0.92 V at fast_hot, where VA_peak is largest. That leaves 0.27 and 0.22 V for whatever feeds
+top, too little for a source and a cascode. Because the cascode sat in triode, the landed top
+source delivered less than its design current at fast_hot, and the limiter tail less than its
+own; the replica current, the trough and VA all followed. The changes, each from the lo_sat
+table:
+
+- The pmos mirror of the constant-gm core and its copies are 4 times wider (32/2 um), for about
+  0.15 V of overdrive; the mirror cascodes are 64/1 um and the cascode-bias resistor 11 kOhm, so
+  that vbp splits the pmos room between mirror and cascode at every corner.
+- The top source is one wide pmos (940/2 um) without a cascode, on its own diode (80/2 um, the
+  same 10 um fingers) fed by an nmos copy of the core current. Its VDSAT of 0.17 V at fast_hot
+  sits inside the 0.22 V of room.
+- The nmos cascodes xmnc1 and xmtnc are 32/1 um for a lower VDSAT, xmnc2 64/1 um, and the
+  nmos cascode-bias resistor 4.5 kOhm, which splits the room of mn1 and its cascode.
+- The limiter tail's base is 96/3 um and its reference's 16/3 um, so that tailmid falls to about
+  0.1 to 0.2 V, and its upper part is 192/1 um (reference 32/1 um), which keeps 24 mV at the
+  trough at fast_hot.
+
+lo_sat on the final cell (schematic, ``signoff sim`` at each corner): least margin 34.8 mV at
+typical, 34.5 at slow, 36.8 at fast, 28.9 at slow_cold (the nmos mirror under npg) and 22.1 mV at
+fast_hot (the constant-gm cascode xmnc1; the top source has 37 mV and the tail's upper part
+24 mV there). Widening xmnc1 alone, without the bias resistor re-split, took it to -9 mV at
+fast_hot: a wider cascode lowers its own VGS and so its own VDS.
+
+The first clean-clone run of the change (commit 40a1695) failed loop_drive_extremes: the held
+extremes of the gate drive spanned 97.6 mV against 114.9 mV running at slow_cold (15.1 %, against
+10 %), and 6.2 % at typical. The running crest sat 12 mV above the held one. With the base four
+times wider the self-cascode's output resistance had fallen, so the tail current stepped
+between the two held LO states (the tail node moves 0.3 V between them), the replica current
+took the difference and top moved with it. The upper part at 1 um instead of 0.5 um (same W/L)
+brought the error to 2.8 % at slow_cold and 1.2 % at typical (loop bench, scratch copy); a
+narrower base instead (60/3 um) left 10.5 % at slow_cold and only 2 mV of saturation at fast_hot,
+and both together (72/3 um) took the core loop's phase margin at slow_cold to 49.4 deg.
+
+With the top source at its design current, VA at fast_hot rises from 139.6 to 149.1 mV
+(lo_sweep) and the trough at slow_cold comes 3 mV closer to M1's threshold: lo_triode_margin
+reads 19.0 mV there (lodrive, extracted core, was 22.3 mV). VA at typical falls from 97.0 to
+94.4 mV (make model-params), and the conversion gain with it from 10.67 to 10.43 kOhm. One mismatch sample of the psrr run at fast_hot did
+not converge on an intermediate cut of the cell (the crest operating point, sample 20; a
+transient ramp of the LO to the crest settles on a sane state, and three of four small changes
+of size converge); the final cell converges in every one of the 100 samples.
+
+Gate ripple on the saturated driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The own budget of 0.02 V/V on V(vg) - V(tmid) stays out of reach. The lo_psrr block bench reads
+the worst over DC to 20 MHz at both held extremes; the landed driver read 0.067 V/V at typical,
+0.309 at slow, 0.050 at fast, 0.046 at slow_cold and 0.538 at fast_hot. Shares are taken in scratch copies of the
+block bench that are not kept: every part of the driver on a quiet copy of vdd but the one named
+(its gates then follow vdd as the real ones would), or only the named part on the quiet copy.
+
+.. list-table:: Gate ripple of attempt 6 (V/V, worst over DC to 20 MHz, trough / crest)
+   :header-rows: 1
+
+   * - Part left on vdd
+     - typical
+     - slow
+     - fast_hot
+   * - none (the tmid ripple that the bench applies)
+     - 0.061 / 0.060 at 20 MHz
+     - 0.060 / 0.060
+     - 0.059 / 0.059
+   * - constant-gm core, cascode biases, limiter tail source
+     - 0.081 / 0.059
+     - 0.082 / 0.060
+     - 0.088 / 0.059
+   * - ref and lo dividers
+     - 0.089 / 0.060 below 0.6 MHz
+     - 0.105 / 0.060
+     - 0.106 / 0.058
+   * - top source alone, its gate following vdd
+     - 0.055 / 0.042
+     - 0.071 / 0.059
+     - 0.132 / 0.104
+   * - top source with its diode and gate capacitor
+     - 0.140 / 0.133 at 4.5 MHz
+     - 0.153 / 0.143
+     - 0.248 / 0.215
+   * - tmid buffer's pmos sources
+     - 0.061 / 0.060
+     - 0.060 / 0.060
+     - 0.059 / 0.059
+   * - every part (as built)
+     - 0.078 / 0.137
+     - 0.090 / 0.149
+     - 0.177 / 0.208
+
+The first row is a floor of this bench: it moves tmid by 0.05 V/V above 2 MHz, as the channel's
+tmid moves, and vg cannot follow it there because top carries several picofarads. The largest
+path is the top source's gate: its drain-gate capacitance ties ntg to top, which is quiet
+against vdd, so ntg stops following vdd above about 1 MHz, and gm times the impedance at top
+(about six) turns every millivolt of VSG error into six at vg. The dividers move the tail node
+by 5/8 of the ripple, which moves the tail current at the trough below 0.6 MHz.
+
+.. list-table:: Attempts on the saturated driver (lo_psrr, worst of trough and crest, V/V)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - typical
+     - slow
+     - fast_hot
+   * - landed
+     - cascoded top source on the mirror gate, in triode at slow and fast_hot
+     - 0.067
+     - 0.309
+     - 0.538
+   * - 5
+     - one 470/1 um top source on its own diode, 1.2 pF from its gate to vdd
+     - 0.225
+     - 0.237
+     - 0.311
+   * - 6
+     - top source and diode 2 um long (twice the gate-source capacitance per unit of
+       drain-gate), 5.4 pF from the gate to vdd, after the first path table
+     - 0.137
+     - 0.149
+     - 0.208
+   * - 7a
+     - four times the diode's current, for a lower impedance at ntg (not adopted)
+     - 0.147
+     - 0.161
+     - 0.225
+   * - 7b
+     - 10 pF of pmos gate oxide from ntg to vdd (adopted)
+     - 0.110
+     - 0.124
+     - 0.178
+
+Attempt 7a made it worse: the diode then copies more of the core current's own ripple onto ntg.
+The final cell (7b with the nmos cascodes re-split and the tail's upper part 1 um long) reads
+0.111 at typical, 0.122 at slow, 0.109 at fast, 0.106 at slow_cold and 0.164 V/V at fast_hot in
+lo_psrr. The worst corner falls from 0.54 to 0.16 V/V and typical rises from 0.067 to 0.111 V/V. What is left needs vg to follow tmid above 2 MHz and a top
+source whose gate does not see top, which a cascode would give but the 0.22 V of room at
+fast_hot does not allow; a regulated top (the fourth attempt of the first cut) on a pmos that
+is now saturated is the next step.
+
+The channel's rows judge the change (clean-clone ``.ci/run`` of commit 892c019, core, CMFB
+and T-networks extracted). gate_supply_ripple reads 0.108, 0.125, 0.103, 0.108 and 0.181 V/V at
+typical, slow, fast, slow_cold and fast_hot, against 0.085 to 0.548 V/V before. The worst
+mismatch sample of supply_rejection_mismatch rises at every corner: typical 36.95 to 37.23 dB,
+slow 36.19 to 36.26, fast 37.78 to 38.26, slow_cold 36.58 to 37.16 and fast_hot 35.91 to
+37.85 dB, where the LO driver had been the first supply path. The nominal supply_rejection is
+38.58 dB at slow (39.24 before), the lit crest at 0.2 MHz, which the servo sets.
+servo_rail_margin_mismatch now runs at fast_hot as well as typical and reads 55.4 mV there
+(sample 6) and 94.4 mV at typical. The core loop's phase margin at the slow_cold trough is
+55.24 deg (56.18 before), the lower trough giving a lower R_F.
+
+
+The crossing runs (``make crossings``, schematic, doc/runs/crossings.rst) hold the LO rows at the
+ff, 0 C, wcs, 1.26 V crossing: gate headroom 461 mV, triode margin 14.6 mV (16.5 mV before the
+change) and conversion gain 15.5 kOhm. At ss, 70 C, bcs, 1.14 V, where VA_peak is largest and
+the crest of vg reaches 0.99 V, lo_sat reads -57 mV on the tail's upper part at the trough,
+-33 mV on the top source and -7 mV on the constant-gm cascode xmnc2: that crossing lies outside
+the corners that the row is judged at, and there the top source has only 0.15 V of room. The
+servo's rail margin there is 62.6 mV.
+
 Supply rejection with the dc servo
 ----------------------------------
 
