@@ -13,10 +13,10 @@ Every corner needs all three supply points, and a missing or garbled line fails.
 
 import argparse
 import math
-import re
-import subprocess
 import sys
 import tomllib
+
+from result_lines import commit_name, result_lines, table
 
 SCALES = (0.95, 1.0, 1.05)
 
@@ -25,25 +25,9 @@ class SupplyError(Exception):
     pass
 
 
-def result_lines(text, bench):
-    """(point, figures) for every result line of bench; a garbled one fails."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith(bench + " "):
-            continue
-        match = re.match(rf"^{bench} ([^:]+): (.+)$", line)
-        if not match:
-            raise SupplyError(f"line {number} is not a result line: {line}")
-        figures = {}
-        for part in match[2].split(", "):
-            name, equals, value = part.partition("=")
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise SupplyError(f"line {number} has no number for {name.strip() or part!r}: {line}") from None
-            if not equals or not math.isfinite(figures[name.strip()]):
-                raise SupplyError(f"line {number} has no number for {name.strip()}: {line}")
-        found.append((match[1].strip(), figures))
+def lines_of(text, bench):
+    """(point, figures) for every result line of bench; none at all fails."""
+    found = result_lines(text, bench, SupplyError)
     if not found:
         raise SupplyError(f"no result lines of {bench}")
     return found
@@ -52,7 +36,7 @@ def result_lines(text, bench):
 def gains(text):
     """{corner: {scale: gain_ohm}} with all three scales for every corner."""
     table = {}
-    for point, figures in result_lines(text, "gain_supply"):
+    for point, figures in lines_of(text, "gain_supply"):
         words = point.split()
         settings = dict(word.partition("=")[::2] for word in words[1:])
         if "supply_scale" not in settings:
@@ -78,15 +62,15 @@ def sensitivity(points):
     return 100 * (high - low) / nominal / (100 * (SCALES[2] - SCALES[0]))
 
 
-def worst(table):
+def worst(gain_table):
     """The corner whose gain moves most with supply, either way."""
-    return max(table, key=lambda corner: abs(sensitivity(table[corner])))
+    return max(gain_table, key=lambda corner: abs(sensitivity(gain_table[corner])))
 
 
 def sidebands(text):
     """{corner: figures} of the am_sideband runs, each with a carrier and both sidebands."""
     table = {}
-    for point, figures in result_lines(text, "am_sideband"):
+    for point, figures in lines_of(text, "am_sideband"):
         for name in ("carrier_mv", "lower_mv", "upper_mv"):
             if name not in figures:
                 raise SupplyError(f"the point {point!r} has no {name}")
@@ -109,13 +93,6 @@ def corner_supplies(path):
     with open(path, "rb") as handle:
         return {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
 
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}".rstrip() for cell in row[1:])
-    return lines
 
 
 def record(gain_table, side_table, supplies, ripple, command, commit):
@@ -150,12 +127,6 @@ def record(gain_table, side_table, supplies, ripple, command, commit):
     return "\n".join(lines)
 
 
-def commit_name():
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if described.returncode != 0 or not described.stdout.strip():
-        raise SupplyError("the commit could not be read")
-    return described.stdout.strip()
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="conversion gain against supply and the AM sidebands of ripple")
@@ -179,7 +150,7 @@ def main(argv=None):
         if unknown:
             raise SupplyError(f"no supply for corner {unknown[0]}")
         if arguments.record:
-            sys.stdout.write(record(gain_table, side_table, supplies, arguments.ripple, arguments.record, commit_name()))
+            sys.stdout.write(record(gain_table, side_table, supplies, arguments.ripple, arguments.record, commit_name(SupplyError)))
             return 0
         for corner, points in gain_table.items():
             print(f"{corner}_sensitivity_pct_per_pct = {sensitivity(points):.5g}")

@@ -2,12 +2,12 @@
 """Least-squares line through the conversion gain against the gate drive amplitude VA."""
 
 import argparse
-import re
-import subprocess
 import sys
 import tomllib
 
 import numpy
+
+from result_lines import commit_name, result_lines, table
 
 BENCH = "k1_sweep"
 
@@ -21,28 +21,13 @@ class FitError(Exception):
 
 def points(text):
     """(point, figures) for every result line of the sweep bench, in the order given."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith(BENCH + " "):
-            continue
-        match = re.match(rf"^{BENCH} ([^:]+): (.+)$", line)
-        if not match:
-            raise FitError(f"line {number} is not a result line: {line}")
-        figures = {}
-        for part in match[2].split(", "):
-            name, equals, value = part.partition("=")
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise FitError(f"line {number} has no number for {name.strip() or part!r}: {line}") from None
-            if not equals or not numpy.isfinite(figures[name.strip()]):
-                raise FitError(f"line {number} has no number for {name.strip()}: {line}")
+    found = result_lines(text, BENCH, FitError)
+    for point, figures in found:
         for name in ("gain_ohm", "va_mv"):
             if name not in figures:
-                raise FitError(f"line {number} has no {name}: {line}")
+                raise FitError(f"the point {point} has no {name}")
         if figures["gain_ohm"] <= 0:
-            raise FitError(f"line {number} has no conversion gain: {line}")
-        found.append((match[1], figures))
+            raise FitError(f"the point {point} has no conversion gain")
     if len(found) < 2:
         raise FitError(f"{len(found)} sweep points, a line needs at least two")
     return found
@@ -93,13 +78,6 @@ def netlists(config):
             rows.append((name, "schematic"))
     return rows
 
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}".rstrip() for cell in row[1:])
-    return lines
 
 
 def at_zero(point):
@@ -166,12 +144,6 @@ def record(found, command, commit, config, plot):
     return "\n".join(lines) + "\n"
 
 
-def commit_name():
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if described.returncode != 0 or not described.stdout.strip():
-        raise FitError("the commit could not be read")
-    return described.stdout.strip()
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="straight line of the conversion gain against VA")
@@ -187,7 +159,7 @@ def main(argv=None):
         except OSError as error:
             raise FitError(f"{arguments.log}: {error.strerror}") from None
         if arguments.record:
-            sys.stdout.write(record(found, arguments.record, commit_name(), arguments.config, arguments.plot))
+            sys.stdout.write(record(found, arguments.record, commit_name(FitError), arguments.config, arguments.plot))
             return 0
         for name, value in figures(found):
             print(f"{name} = {value:.5g}")
