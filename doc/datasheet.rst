@@ -211,10 +211,10 @@ The steering pair's reference vcr comes from 1 uA into a 220 kOhm rppd and lies 
 and 0.26 V at every corner, which leaves the steering tails in saturation at slow_cold and the
 integrator 74 mV from its lower rail at fast_hot.
 
-The servo loop crosses over at 33 to 130 kHz with at least 70.9 deg of phase margin (slow_cold,
+The servo loop crosses over at 33 to 130 kHz with at least 71.9 deg of phase margin (slow_cold,
 LO crest) at every corner and both LO extremes. After the supply ramp it settles to 1 % of a
-1.6 uA photodiode DC within 14.8 us (fast_hot), against 50 us allowed. Both figures come from
-the extracted core in the clean-clone .ci/run of commit 90a916a, the margin from the combined
+1.6 uA photodiode DC within 13.4 us (slow), against 50 us allowed. Both figures come from
+the extracted core in the clean-clone .ci/run of commit 01b89b6, the margin from the combined
 return ratio of a voltage and a current injection. The integrator's capacitor returns to the
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
@@ -350,8 +350,8 @@ gradient can still unbalance them.
 Results
 -------
 
-The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 90a916a
-(20 minutes on 8 cores, 106 CPU minutes), where signoff gave SIGNOFF PASS for core_amp, cmfb and
+The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 01b89b6
+(19 minutes on 8 cores, 101 CPU minutes), with its margin to the nearer limit, where signoff gave SIGNOFF PASS for core_amp, cmfb and
 tnet and SIGNOFF OPEN for the channel. The channel's rows run with the core amplifier, the CMFB
 and the T-networks extracted, the core's fingers merged into the schematic's units, and the
 other blocks as schematics. The core_amp, cmfb and tnet rows come from those blocks alone,
@@ -480,8 +480,8 @@ Two-tone linearity
 IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz, each with its share of
 an equal DC, and the LO at 91 MHz. The IF tones fall at 9 and 8.5 MHz and the third-order
 products at 9.5 and 8 MHz. IIP3 is where the slope-1 and slope-3 lines through the levels with a
-slope-3 product meet. It is 60.6 uA a tone at typical and 41.4 uA at slow_cold, the lowest of the
-five corners, against 5 uA required (iip3 bench in the CI run of commit 90a916a, model parameters from the
+slope-3 product meet. It is 62.2 uA a tone at typical and 43.2 uA at slow_cold, the lowest of the
+five corners, against 5 uA required (iip3 bench in the CI run of commit 01b89b6, model parameters from the
 extracted core, CMFB and T-networks and the other blocks' schematics).
 
 .. figure:: plots/two_tone.png
@@ -521,8 +521,8 @@ conversion gain.
      - real, V
      - Differential IF output, V(ifp) - V(ifn)
 
-The model agrees with the transistors' conversion gain within 0.12 to 0.30 dB over the five
-corners (model bench in the CI run of commit 90a916a), reading 1 to 4 % high at each. Its supply rejection,
+The model agrees with the transistors' conversion gain within 0.10 to 0.29 dB over the five
+corners (model bench in the CI run of commit 01b89b6), reading 1 to 4 % high at each. Its supply rejection,
 taken with the worst coupling between DC and 20 MHz, is 2 to 6 dB below the transistors'. The
 core's mismatch paths (pair wells and tails) are not in the model, so it gives the nominal
 channel's rejection only. Its input noise is white at the core's .noise figure at 100 MHz, with a

@@ -60,6 +60,204 @@ gate drive, which is not kept.
      - 9 pA/rtHz in all
      - 4.6 pA/rtHz (noise bench, .noise estimate)
 
+Margins of every row
+--------------------
+
+Every row of the channel's configuration and of the drawn blocks' own, with its worst figure, its
+limit and its margin to the nearer limit (in the row's unit and in percent of that limit),
+from the clean-clone ``.ci/run`` of commit 01b89b6. Every figure is extracted in the sense that
+signoff gives it: the core amplifier, the CMFB and the T-networks from their layouts (the
+core's fingers merged into the schematic's units) and the other blocks from their schematics.
+No run with every block on its schematic was made, so there is no schematic column; the
+crossing runs (doc/runs/crossings.rst) are schematic throughout but at other corners. The
+thinnest margins are the LO driver's saturation (2.1 mV at fast_hot), the core loop's phase
+margin (5.2 deg at the slow_cold trough), the supply rejection in mismatch (2.3 dB at slow) and
+the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (extracted)
+     - Where
+     - Margin
+   * - conversion_gain_typical
+     - 4000 Ohm min
+     - 10434 Ohm
+     - typical
+     - 6434 Ohm (161 % of the limit)
+   * - conversion_gain
+     - 4000 Ohm min
+     - 5616 Ohm
+     - fast_hot
+     - 1616 Ohm (40 % of the limit)
+   * - phase_margin
+     - 50 deg min
+     - 55.24 deg
+     - slow_cold lo_extreme=-1
+     - 5.24 deg (10 % of the limit)
+   * - cm_phase_margin
+     - 50 deg min
+     - 67.93 deg
+     - fast
+     - 17.93 deg (36 % of the limit)
+   * - startup
+     - 5 us max
+     - 3.962 us
+     - slow_cold
+     - 1.038 us (21 % of the limit)
+   * - lo_gate_headroom
+     - 0 mV min
+     - 216.5 mV
+     - fast_hot
+     - 216.5 mV
+   * - lo_triode_margin
+     - 0 mV min
+     - 18.97 mV
+     - slow_cold
+     - 18.97 mV
+   * - supply_rejection
+     - 34 dB min
+     - 38.58 dB
+     - slow
+     - 4.58 dB (13 % of the limit)
+   * - supply_rejection_mismatch
+     - 34 dB min
+     - 36.26 dB
+     - slow sample 19
+     - 2.26 dB (7 % of the limit)
+   * - test_mode_gain
+     - 10 % max
+     - 1.021 %
+     - slow
+     - 8.979 % (90 % of the limit)
+   * - iip3
+     - 5 uA min
+     - 43.23 uA
+     - slow_cold
+     - 38.23 uA (765 % of the limit)
+   * - iip3_stretch
+     - 10 uA min
+     - 43.23 uA
+     - slow_cold
+     - 33.23 uA (332 % of the limit)
+   * - input_noise
+     - 8 pA/rtHz max
+     - 4.85 pA/rtHz
+     - typical lo_extreme=1
+     - 3.15 pA/rtHz (39 % of the limit)
+   * - input_noise_stretch
+     - 5 pA/rtHz max
+     - 4.85 pA/rtHz
+     - typical lo_extreme=1
+     - 0.1499 pA/rtHz (3 % of the limit)
+   * - supply_current
+     - 12 mA max
+     - 6.989 mA
+     - typical
+     - 5.011 mA (42 % of the limit)
+   * - model_agreement
+     - 1 dB max
+     - 0.2912 dB
+     - fast
+     - 0.7088 dB (71 % of the limit)
+   * - if_offset
+     - reported
+     - 1.26 mV
+     - typical, sigma of 20 samples
+     -
+   * - sequencer_bench
+     - 0 max
+     - 0
+     - typical
+     - 0
+   * - sequencer_reset
+     - 0 max
+     - 0
+     - typical
+     - 0
+   * - flow_route
+     - 0 max
+     - 0
+     - typical
+     - 0
+   * - flow_slack_slow
+     - 0 ns min
+     - 0.42 ns
+     - typical
+     - 0.42 ns
+   * - flow_slack_fast
+     - 0 ns min
+     - 0.18 ns
+     - typical
+     - 0.18 ns
+   * - loop_drive_extremes
+     - 10 % max
+     - 2.796 %
+     - slow_cold lo_extreme=-1
+     - 7.204 % (72 % of the limit)
+   * - noise_drive_extremes
+     - 10 % max
+     - 1.185 %
+     - typical lo_extreme=-1
+     - 8.815 % (88 % of the limit)
+   * - gate_supply_ripple
+     - 0.02 V/V max
+     - 0.1814 V/V
+     - fast_hot
+     - -0.1614 V/V (-807 % of the limit)
+   * - lo_driver_saturation
+     - 20 mV min
+     - 22.08 mV
+     - fast_hot
+     - 2.078 mV (10 % of the limit)
+   * - servo_phase_margin
+     - 60 deg min
+     - 71.92 deg
+     - slow_cold lo_extreme=1
+     - 11.92 deg (20 % of the limit)
+   * - servo_startup
+     - 50 us max
+     - 13.37 us
+     - slow
+     - 36.63 us (73 % of the limit)
+   * - servo_rail_margin
+     - 20 mV min
+     - 73.73 mV
+     - fast_hot
+     - 53.73 mV (269 % of the limit)
+   * - servo_rail_margin_mismatch
+     - 20 mV min
+     - 55.42 mV
+     - fast_hot sample 6
+     - 35.42 mV (177 % of the limit)
+   * - dc_gain
+     - 45 V/V min, 120 V/V max
+     - 49.71 V/V
+     - fast_hot
+     - 4.706 V/V (10 % of the limit)
+   * - cm_balance
+     - -5 mV min, 5 mV max
+     - 0.3397 mV
+     - fast
+     - 4.66 mV (93 % of the limit)
+   * - cmc_response
+     - 5 V/V min
+     - 12.15 V/V
+     - fast_hot
+     - 7.146 V/V (143 % of the limit)
+   * - feedback_resistance
+     - -2.5 % min, 2.5 % max
+     - 2.345 %
+     - fast_hot
+     - 0.1549 % (6 % of the limit)
+   * - feedback_mismatch
+     - 0.1 % max
+     - 0.04781 %
+     - fast_hot
+     - 0.05219 % (52 % of the limit)
+
 Core amplifier gain per stage
 -----------------------------
 
@@ -154,7 +352,9 @@ whose smaller gate capacitance also cut the LO feedthrough on top. drive_error_p
 The planted fault in the LO driver draws the limiter loads xrla and xrlb 0.7 um long instead of
 1.4 um, which takes VA at fast_hot from 139 mV to 76 mV (lo_sweep) and the conversion gain there
 from 5.76 kOhm to 2.92 kOhm, below the specification's 4 kOhm (conversion bench with the
-extracted core, `signoff sim` at fast_hot on a copy of commit 0011719 with the patch applied).
+extracted core, `signoff sim` at fast_hot on a copy of commit 0011719 with the patch applied). On the
+saturated driver the same patch takes VA at fast_hot from 149 to 81 mV (lo_sweep) and the
+conversion gain there to 2.69 kOhm (faults check of the clean-clone run of commit 01b89b6).
 
 k1 against the gate drive
 -------------------------
@@ -399,7 +599,8 @@ fast_hot does not allow; a regulated top (the fourth attempt of the first cut) o
 is now saturated is the next step.
 
 The channel's rows judge the change (clean-clone ``.ci/run`` of commit 892c019, core, CMFB
-and T-networks extracted). gate_supply_ripple reads 0.108, 0.125, 0.103, 0.108 and 0.181 V/V at
+and T-networks extracted; the clean-clone run of 01b89b6, which changes only documents and
+records, read every figure of the channel the same). gate_supply_ripple reads 0.108, 0.125, 0.103, 0.108 and 0.181 V/V at
 typical, slow, fast, slow_cold and fast_hot, against 0.085 to 0.548 V/V before. The worst
 mismatch sample of supply_rejection_mismatch rises at every corner: typical 36.95 to 37.23 dB,
 slow 36.19 to 36.26, fast 37.78 to 38.26, slow_cold 36.58 to 37.16 and fast_hot 35.91 to
@@ -1447,13 +1648,15 @@ with beta R over the corners by design.
 CPU by bench
 ~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit 90a916a (empty HOME, `make test` on 8 cores) took 20.4
-minutes of wall time and 105.6 CPU minutes (103.3 user, 2.3 system), against 161.6 CPU minutes
-for 20ea48b in the previous session's clean-clone run. The longest single simulation was
-the testmode deck at fast, 7.1 CPU minutes. The table below was sampled from /proc every 2 s
-during that run, by the working folder of each process. It holds 89.3 of the 105.6 minutes. The
-rest is the three planted faults' reruns, whose copies of the project lie outside the clone, the
-stock flow, which runs in its own folder, and processes shorter than one sample.
+The clean-clone ``.ci/run`` of commit 01b89b6 (empty HOME, `make test` on 8 cores) took 19.3
+minutes of wall time and 101.1 CPU minutes (98.9 user, 2.2 system), against 105.6 CPU minutes
+for 90a916a before the LO driver's change. The longest single simulation was the testmode deck
+at fast, 6.1 CPU minutes. The table below was sampled from /proc every 2 s during that run, by
+the working folder of each process, from the start of the channel's configuration on; it holds
+84.1 of the 101.1 minutes. The rest is the measurement tests, drawing and extraction and the
+block configurations that ran before the sampler started, the three planted faults' reruns,
+whose copies of the project lie outside the clone, the stock flow, which runs in its own folder,
+and processes shorter than one sample. The new saturation row costs 0.2 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1464,56 +1667,65 @@ stock flow, which runs in its own folder, and processes shorter than one sample.
      - Longest run
    * - testmode
      - 5
-     - 32.7
-     - 7.1 (fast)
+     - 29.7
+     - 6.1 (fast)
    * - startup, the settled run and the ramp run
      - 5
-     - 15.1
-     - 3.2 (fast_hot)
+     - 15.0
+     - 3.2 (fast)
    * - model (block runs, model in Icarus and Verilator, conversion and psrr decks)
      - 5
-     - 7.6
-     - 0.5 (slow_cold, conversion deck)
-   * - sequencer's Icarus run around the model
-     - 1
-     - 4.9
-     - 4.9
+     - 7.1
+     - 1.6 (slow)
    * - psrr, nominal and 20 samples at every corner
      - 105
      - 5.6
      - 0.1
-   * - conversion
-     - 5
-     - 4.4
-     - 0.5 (fast)
    * - loop
      - 10
-     - 4.4
-     - 0.7 (slow, crest)
+     - 4.8
+     - 0.5 (slow_cold, trough)
    * - lodrive
      - 5
+     - 4.6
+     - 1.0 (fast)
+   * - conversion
+     - 5
      - 4.2
-     - 0.9 (fast)
+     - 0.9 (typical)
    * - iip3 (block runs and the model's two-tone test)
      - 5
      - 2.9
-     - 0.3 (fast, LO block run)
+     - 0.7 (fast_hot)
    * - servo_startup
      - 5
-     - 2.6
-     - 0.6 (typical)
+     - 2.0
+     - 0.4 (fast_hot)
    * - noise
      - 2
-     - 1.2
-     - 0.7
-   * - servo_loop, servo_rails, cmloop, offset, supply, the block rows of core_amp and cmfb, DRC,
-       LVS and extraction
-     -
-     - 3.4
-     - 0.4 (core_amp DRC)
+     - 1.1
+     - 0.6 (crest)
+   * - servo_rails, nominal at every corner and 20 samples at typical and fast_hot
+     - 42
+     - 0.6
+     - 0.05
+   * - sequencer's Icarus run around the model
+     - 1
+     - 0.5
+     - 0.5
+   * - servo_loop, offset, cmloop, supply
+     - 33
+     - 1.1
+     - 0.2 (supply)
+   * - lo_sat, the LO driver's saturation row
+     - 5
+     - 0.2
+     - 0.06 (slow_cold)
 
-The settled run adds about a third to the start-up bench. The testmode deck is still a third of
-the budget, with its longest run at half the 15-minute bound.
+The testmode deck is still the largest share, with its longest run under half the 15-minute
+bound. The make targets outside CI (gain-supply, crossings, curves) are not in this budget; the
+am_sideband run of ``make gain-supply`` is its longest, a 2.3 us transient of the channel at
+each of three corners.
 
 Simulator checks
 ----------------

@@ -79,71 +79,79 @@ The core amplifier, its CMFB and both T-networks are drawn (layout/draw.py) and 
 runs on their extracted netlists, the core's with its fingers merged into the schematic's units
 (layout/merge_fingers.py). lo_driver, if_buffer, injector, dc_servo and bias run as schematics.
 signoff prints "on the schematic" for a row whenever at least one block of its runs came from a
-schematic, so every channel row reads so although the three drawn blocks ran extracted. The
-figures come from one run of `.ci/run` on a clean clone of commit 90a916a with an empty HOME
-(20.4 minutes on 8 cores, 105.6 CPU minutes, longest single run the testmode deck at fast with
-7.1 CPU minutes): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia,
-whose one open item is the own row gate_supply_ripple, on the pending list. The three planted
-faults of the channel and the layout fault of tnet were caught. The worst corner is named; the
-datasheet (doc/results.rst) gives every row at every corner.
+schematic, so every channel row reads so although the three drawn blocks ran extracted. No run
+of the channel with every block on its schematic was made for this table, so each row has its
+extracted figure alone. The figures come from one run of `.ci/run` on a clean clone of commit
+01b89b6 with an empty HOME (19.3 minutes on 8 cores, 101.1 CPU minutes, longest single run
+the testmode deck at fast with 6.1 CPU minutes): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia, whose one open
+item is the own row gate_supply_ripple, on the pending list. The three planted faults of the
+channel and the layout fault of tnet were caught. The worst corner is named, and the margin is
+the distance to the limit in the row's unit and in percent of the limit; the datasheet
+(doc/results.rst) gives every row at every corner.
 
-| Row | Limit | Extracted core | Where | Status |
-|---|---|---|---|---|
-| conversion gain, typical | 4 kOhm min | 10.67 kOhm | typical | met |
-| conversion gain, every corner | 4 kOhm min | 5.76 kOhm | fast_hot | met |
-| core loop phase margin, both LO extremes | 50 deg min | 56.2 deg | slow_cold, trough | met |
-| common-mode loop phase margin | 50 deg min | 67.9 deg | fast | met |
-| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.96 us | slow_cold | met |
-| gate headroom below vdd | 0 mV min | 257 mV | slow | met |
-| triode margin, from M1's own threshold | 0 mV min | 22.3 mV | slow_cold | met |
-| supply rejection, DC to 20 MHz | 34 dB min | 39.2 dB | slow | met |
-| supply rejection, 20 mismatch samples at every corner | 34 dB min | 35.9 dB | fast_hot, sample 6 | met |
-| test-mode gain error, sequencer through d_cosim, dark hold | 10% max | 0.92% | slow_cold | met |
-| input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.85 pA/rtHz | typical, crest | met (stretch 5 met) |
-| supply current, test mode off | 12 mA max | 6.98 mA | typical | met |
-| IIP3, model | 5 uA min | 41.4 uA | slow_cold | met (stretch 10 met) |
-| model against transistors, conversion gain | 1 dB max | 0.30 dB | fast | met |
-| sequencer bench failures, Icarus and Verilator | 0 max | 0 | | met |
-| sequencer reset test, unknown outputs | 0 max | 0 | | met |
-| routed sequencer, violations | 0 max | 0 | | met |
-| sequencer slack, slow, 5% derate | 0 ns min | 0.42 ns | | met |
-| sequencer slack, fast, 5% derate | 0 ns min | 0.18 ns | | met |
-| IF output offset, untrimmed | reported | 0.94 mV sigma | 20 samples | reported |
+| Row | Limit | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|
+| conversion gain, typical | 4 kOhm min | 10.43 kOhm | typical | 6.43 kOhm (161 %) | met |
+| conversion gain, every corner | 4 kOhm min | 5.62 kOhm | fast_hot | 1.62 kOhm (40 %) | met |
+| core loop phase margin, both LO extremes | 50 deg min | 55.2 deg | slow_cold, trough | 5.2 deg (10 %) | met |
+| common-mode loop phase margin | 50 deg min | 67.9 deg | fast | 17.9 deg (36 %) | met |
+| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.96 us | slow_cold | 1.04 us (21 %) | met |
+| gate headroom below vdd | 0 mV min | 217 mV | fast_hot | 217 mV | met |
+| triode margin, from M1's own threshold | 0 mV min | 19.0 mV | slow_cold | 19.0 mV | met |
+| supply rejection, DC to 20 MHz | 34 dB min | 38.6 dB | slow | 4.6 dB (13 %) | met |
+| supply rejection, 20 mismatch samples at every corner | 34 dB min | 36.3 dB | slow, sample 19 | 2.3 dB (7 %) | met |
+| test-mode gain error, sequencer through d_cosim, dark hold | 10 % max | 1.02 % | slow | 8.98 % (90 %) | met |
+| input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.85 pA/rtHz | typical, crest | 3.15 pA/rtHz (39 %) | met (stretch 5 met) |
+| supply current, test mode off | 12 mA max | 6.99 mA | typical | 5.01 mA (42 %) | met |
+| IIP3, model | 5 uA min | 43.2 uA | slow_cold | 38.2 uA (765 %) | met (stretch 10 met) |
+| model against transistors, conversion gain | 1 dB max | 0.29 dB | fast | 0.71 dB (71 %) | met |
+| sequencer bench failures, Icarus and Verilator | 0 max | 0 | | 0 | met |
+| sequencer reset test, unknown outputs | 0 max | 0 | | 0 | met |
+| routed sequencer, violations | 0 max | 0 | | 0 | met |
+| sequencer slack, slow, 5% derate | 0 ns min | 0.42 ns | | 0.42 ns | met |
+| sequencer slack, fast, 5% derate | 0 ns min | 0.18 ns | | 0.18 ns | met |
+| IF output offset, untrimmed | reported | 1.26 mV sigma | 20 samples | | reported |
+| own: held gate-drive extremes, loop bench | 10 % max | 2.80 % | slow_cold | 7.20 % (72 %) | met |
+| own: held gate-drive extremes, noise bench | 10 % max | 1.18 % | typical | 8.82 % (88 %) | met |
+| own: gate-drive supply ripple, DC to 20 MHz | 0.02 V/V max | 0.181 V/V | fast_hot | -0.161 V/V (-807 %) | unmet, pending |
+| own: LO driver's least VDS - VDSAT | 20 mV min | 22.1 mV | fast_hot | 2.1 mV (10 %) | met |
+| own: dc servo loop phase margin | 60 deg min | 71.9 deg | slow_cold, crest | 11.9 deg (20 %) | met |
+| own: dc servo start-up to 1 % | 50 us max | 13.4 us | slow | 36.6 us (73 %) | met |
+| own: servo integrator saturation margin | 20 mV min | 73.7 mV | fast_hot | 53.7 mV (269 %) | met |
+| own: the same, 20 mismatch samples at typical and fast_hot | 20 mV min | 55.4 mV | fast_hot, sample 6 | 35.4 mV (177 %) | met |
 
 The phase margins are the combined return ratio of a voltage and a current injection at the
-break. The voltage injection alone reads 10 to 11 deg more at the trough. The supply rejection's
-mismatch run reads 36.95, 36.19, 37.78, 36.58 and 35.91 dB in its worst sample at typical, slow,
-fast, slow_cold and fast_hot, after three changes that followed from probe runs with one block or
-one branch at a time on a quiet copy of vdd (design notes, "Mismatch at every corner"): the dc
-servo's reference vcr on rppd, the bias block's mirrors held in saturation at slow, and a 22 pF
-gate capacitor for the core tails. The plan's 40 dB is not reached in the worst sample at any
-corner. Start-up is read against a run that starts from the settled operating point, because the
-servo still moves the outputs at the end of the 8 us ramp run. The schematic alone was not rerun
-for this table.
+break. The voltage injection alone reads about 10 deg more at the trough. The supply rejection's
+mismatch run reads 37.23, 36.26, 38.26, 37.16 and 37.85 dB in its worst sample at typical, slow,
+fast, slow_cold and fast_hot. The LO driver now keeps every current source and cascode in
+saturation at every corner (design notes, "LO driver in saturation"), which took the worst
+sample at fast_hot from 35.91 to 37.85 dB and the gate ripple there from 0.55 to 0.18 V/V. The
+plan's 40 dB is not reached in the worst sample at any corner. Start-up is read against a run
+that starts from the settled operating point, because the servo still moves the outputs at the
+end of the 8 us ramp run.
 
-The conversion gain on the extracted core is 10.67, 11.66, 8.37, 14.71 and 5.76 kOhm at typical,
-slow, fast, slow_cold and fast_hot. At typical it rises with the gate drive amplitude VA at 10.29 kOhm
-per 100 mV from 32 to 148 mV (0.33 to 1.53 times the nominal 97 mV), but bends by 7 % over that
-span, so the straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted,
-with only the tail fingers merged, not rerun since).
+The conversion gain on the extracted core is 10.43, 11.38, 8.22, 14.07 and 5.62 kOhm at typical,
+slow, fast, slow_cold and fast_hot. It rises with supply by 0.54 to 0.90 % per % (slow the most),
+and 20 mV peak of supply ripple at 1 MHz puts sidebands of -40.8 to -44.6 dBc beside the IF tone
+(`make gain-supply`, doc/runs/gain_supply.rst). At typical the gain rises with the gate drive
+amplitude VA at 10.29 kOhm per 100 mV from 32 to 148 mV, but bends by 7 % over that span, so the
+straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted, with only the
+tail fingers merged, not rerun since).
 The real-number model (model/susfmtia_model.sv), with parameters from block runs at each corner,
-reads 1 to 4 % above the transistors' conversion gain at every corner (0.12 to 0.30 dB), and its
-two-tone test gives IIP3 of 41.4 (slow_cold) to 77.9 uA (fast_hot). The IF output offset is the
+reads 1 to 4 % above the transistors' conversion gain at every corner (0.10 to 0.29 dB), and its
+two-tone test gives IIP3 of 43.2 (slow_cold) to 71.1 uA (fast). The IF output offset is the
 differential DC at ifp and ifn in the dark, with no trim. The dc servo holds the core outputs near
 its own offset, which is why the figure is far below the first cut's 34.5 mV. The conversion bench
-also prints the DC at the IF output with the photodiode's DC present (if_dc_mv, 0.30 mV at
+also prints the DC at the IF output with the photodiode's DC present (if_dc_mv, 0.31 mV at
 typical at 1.6 uA, extracted), and `make rated`
 prints it at the rated 2.4 uA.
 
-Own rows (signoff/susfmtia.toml), extracted, from the same run: the dc servo's loop margin
-70.9 deg (slow_cold, crest) with crossovers of 33 to 130 kHz, its start-up 14.8 us to 1 %
-(fast_hot, limit 50 us), its integrator's saturation margin 73.7 mV at fast_hot and 91.1 mV in
-the worst of 20 samples at typical (limit 20 mV), held gate-drive extremes within 2.0 % of the
-running swing. The gate ripple reads 0.55 V/V at fast_hot against 0.02 V/V and stays open, and
-so does the core tails' supply sensitivity (50 to 68 %/V up to 20 MHz against 10 %/V,
-`make core-tails`). The drawn blocks pass DRC and LVS in their own configurations: core_amp
-(A0 49.7 to 83.4, 47,520 um2), cmfb (3,437 um2) and tnet (1,437 um2). Block runs outside CI
-are recorded in doc/runs.
+The dc servo's loop crosses over at 33 to 130 kHz. The core tails' supply sensitivity stays open
+(50 to 68 %/V up to 20 MHz against 10 %/V, `make core-tails`). The drawn blocks pass DRC and LVS
+in their own configurations: core_amp (A0 49.7 to 83.4, 47,520 um2), cmfb (3,437 um2) and tnet
+(1,437 um2). Block runs outside CI are recorded in doc/runs; the crossing runs
+(doc/runs/crossings.rst) show that at ss, 70 C, bcs, 1.14 V, outside the judged corners, the LO
+driver's tail and top source leave saturation by up to 57 mV.
 
 ## Use
 
@@ -155,7 +163,7 @@ which `make test` prints.
 
     make sim     # the channel at typical, printing the conversion gain
     make test    # the measurement code's tests, then signoff run on every configuration
-                 # 20.4 minutes on 8 cores and 105.6 CPU minutes in the last clean-clone run; not timed on 2 cores
+                 # 19.3 minutes on 8 cores and 101.1 CPU minutes in the last clean-clone run; not timed on 2 cores
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
 `make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
