@@ -599,8 +599,8 @@ fast_hot does not allow; a regulated top (the fourth attempt of the first cut) o
 is now saturated is the next step.
 
 The channel's rows judge the change (clean-clone ``.ci/run`` of commit 892c019, core, CMFB
-and T-networks extracted; the clean-clone run of 01b89b6, which changes only documents and
-records, read every figure of the channel the same). gate_supply_ripple reads 0.108, 0.125, 0.103, 0.108 and 0.181 V/V at
+and T-networks extracted; the clean-clone run of 01b89b6, which changes documents, records and
+the model's default parameters, read every figure of the channel the same). gate_supply_ripple reads 0.108, 0.125, 0.103, 0.108 and 0.181 V/V at
 typical, slow, fast, slow_cold and fast_hot, against 0.085 to 0.548 V/V before. The worst
 mismatch sample of supply_rejection_mismatch rises at every corner: typical 36.95 to 37.23 dB,
 slow 36.19 to 36.26, fast 37.78 to 38.26, slow_cold 36.58 to 37.16 and fast_hot 35.91 to
