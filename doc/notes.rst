@@ -591,6 +591,12 @@ by 5/8 of the ripple, which moves the tail current at the trough below 0.6 MHz.
      - 0.178
 
 Attempt 7a made it worse: the diode then copies more of the core current's own ripple onto ntg.
+Each attempt was also to be judged by supply_rejection_mismatch at fast_hot, where the landed
+driver was the first supply path (35.91 dB in the worst of 20 samples). Attempt 5 and 7a were
+not run in mismatch. In attempt 6 one of the 20 samples at fast_hot (sample 20) found no
+operating point at the LO crest, so that corner gave no figure; attempt 7b read 37.66 dB there
+(and 37.03, 35.80, 38.08 and 35.79 dB at typical, slow, fast and slow_cold), and the final cell
+37.85 dB (``signoff sim`` psrr runs of scratch copies, then the clean-clone runs).
 The final cell (7b with the nmos cascodes re-split and the tail's upper part 1 um long) reads
 0.111 at typical, 0.122 at slow, 0.109 at fast, 0.106 at slow_cold and 0.164 V/V at fast_hot in
 lo_psrr. The worst corner falls from 0.54 to 0.16 V/V and typical rises from 0.067 to 0.111 V/V. What is left needs vg to follow tmid above 2 MHz and a top
