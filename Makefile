@@ -98,7 +98,7 @@ k1-sweep: extract
 gain-supply: extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/susfmtia.toml gain_supply -j $(JOBS) --corner $(ALL_CORNERS) --at supply_scale=0.95,1,1.05 --out build/gain_supply | tee build/gain_supply.log
-	$(SIGNOFF) sim signoff/susfmtia.toml am_sideband -j $(JOBS) --corner typical,slow,fast_hot --out build/am_sideband | tee build/am_sideband.log
+	$(SIGNOFF) sim signoff/susfmtia.toml am_sideband -j $(JOBS) --corner typical,slow,fast_hot --at ripple=20e-3 --at stop=2.3e-6 --out build/am_sideband | tee build/am_sideband.log
 	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log
 	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log --record "make gain-supply" > build/gain_supply.rst
 	mv build/gain_supply.rst doc/runs/gain_supply.rst

@@ -16,8 +16,8 @@ rlo los lo 50
 * Self-cascode bases (xmtailbase, xmntdbase) run below saturation by design and are left out.
 .control
 set num_threads=1
-set pdevs = ( xmp1 xmp2 xmpc1 xmpc2 xmptd xmptdc xmtop xmtd )
-set ndevs = ( xmn2 xmnc1 xmnc2 xmtail xmsink xmtn xmtnc )
+set pdevs = ( xmp1 xmp2 xmpc1 xmpc2 xmbn xmptd xmptdc xmtop xmtd xmotatail )
+set ndevs = ( xmn1 xmn2 xmnc1 xmnc2 xmbp xmtail xmsink xmtn xmtnc )
 foreach dev $pdevs $ndevs
   let least_{$dev} = 1
 end

@@ -81,16 +81,21 @@ xcdummy vgdummy vss cparasitic c=20f                   ; as the vg wiring
 * level shift and replica
 * The top source is trimmed a little below 2x tail so the trough sits at vth + 70 mV. The crest
 * of vg is node top, which leaves only 0.2 V for the top source at fast_hot and 1.14 V, so the
-* source is one wide pmos without a cascode, on its own diode: its 0.17 V of VDSAT stays 20 mV
-* inside that room. Its gate is held to vdd by 5.4 pF of mim and about 10 pF of gate oxide,
-* because its drain-gate capacitance pulls ntg off vdd when vdd ripples against a quiet top,
-* and gm times the impedance at top turns every millivolt there into about six at vg.
-xmtn ntgx ncg vss vss sg13_lv_nmos w=1.7u l=1u          ; core copy into the top source's diode
+* source is one wide pmos without a cascode, on its own diode: its 0.17 V of VDSAT stays about
+* 35 mV inside that room. gm times the impedance at top turns every millivolt of error in its
+* VSG into about six at vg, so its gate must follow vdd closely. Two things pull it off: the
+* diode's current, a copy of the core current, which carries the core's own supply ripple
+* (largest near 2 MHz), and the 0.37 pF of gate-drain overlap to top, which is quiet against
+* vdd (largest near 10 MHz). The copy takes the core's gate through a 0.9 MHz low-pass, and the
+* gate is held to vdd by 5.4 pF of mim and 8 pF of gate oxide.
+xrtf ncg ncgf vss rhigh w=0.5u l=50u                   ; 140 kohm, no dc current
+xctf ncgf vss cap_cmim w=30u l=30u                     ; 1.35 pf, corner near 0.9 mhz
+xmtn ntgx ncgf vss vss sg13_lv_nmos w=1.7u l=1u         ; core copy into the top source's diode
 xmtnc ntg vbn ntgx vss sg13_lv_nmos w=32u l=1u ng=4     ; cascode, as xmnc1
 xmtd ntg ntg vdd vdd sg13_lv_pmos w=80u l=2u ng=8       ; diode, 10 um fingers as xmtop
 xmtop top ntg vdd vdd sg13_lv_pmos w=940u l=2u ng=94   ; 11.75x the diode, about 2x tail
 xcntg ntg vdd cap_cmim w=60u l=60u                     ; 5.4 pf
-xmcntg vdd ntg vdd vdd sg13_lv_pmos w=90u l=10u ng=9   ; gate-oxide capacitor, about 10 pf
+xmcntg vdd ntg vdd vdd sg13_lv_pmos w=90u l=10u ng=9   ; gate-oxide capacitor, 8 pf at typical
 xctop top vss cap_cmim w=60u l=60u                     ; 5.3 pf, absorbs switching current and top-source ripple above 3 mhz
 xrt top rgate vss rhigh w=1u l=1.4u                    ; equal to the loads
 xreplica rgate rgate rsource vss sg13_lv_nmos w=24u l=0.5u ng=4 ; four shunt fingers, vov about 70 mv

@@ -1,27 +1,0 @@
-susfmtia am sidebands of the if tone from supply ripple, 100 mhz to 10 mhz at 1.6 ua
-.include ../cells/susfmtia.spice
-.include fixture.inc
-.include test_pins.inc
-.param ramp=0 supply_ac=0 dark=15.5n ipd_ac=0 ipd_rf=1.6u ipd_phase=0
-.param ipd_dc={ipd_rf}
-.param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
-.param lo_amp=0.4 max_step=160p ripple=20m ripple_freq=1e6
-
-* the channel alone runs from a supply with 20 mv peak of sine ripple at 1 mhz; the fixture's vdd
-* feeds only ideal sources
-vsupx vddx 0 dc {vdd} sin({vdd} {ripple} {ripple_freq})
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vddx 0 susfmtia
-
-* lo through a coupling capacitor and 50 ohm
-vlo los 0 dc 0 sin(0 {lo_amp} 90e6)
-rlo los loc 50
-clo loc lo 10p
-
-* 300 ns to settle, then 2 us: whole periods of the ripple, the if tone and both sidebands
-.save v(ifp) v(ifn)
-.tran {max_step} 2.3u 0 {max_step}
-.control
-run
-wrdata am_sideband.txt v(ifp)-v(ifn)
-.endc
-.end
