@@ -18,8 +18,9 @@ def gain_lines(corner, low, nominal, high):
                      for scale, gain in (("0.95", low), ("1", nominal), ("1.05", high)))
 
 
-def side_line(corner, carrier, lower, upper, ripple=0.5):
-    return f"am_sideband {corner}: carrier_mv={carrier}, lower_mv={lower}, upper_mv={upper}, ripple_mv={ripple}"
+def side_line(corner, carrier, lower, upper, ripple="0.02"):
+    return (f"am_sideband {corner} ripple={ripple} stop=2.3e-06: carrier_mv={carrier}, lower_mv={lower}, "
+            f"upper_mv={upper}, ripple_mv=0.5")
 
 
 def run(tmp_path, gain_text, side_text, *extra):
@@ -115,8 +116,24 @@ def test_run_without_figures_fails(tmp_path):
 
 
 def test_sideband_without_its_tone_fails(tmp_path):
-    result = run(tmp_path, gain_lines("typical", 9500, 10000, 10500), "am_sideband typical: lower_mv=1, upper_mv=1")
+    result = run(tmp_path, gain_lines("typical", 9500, 10000, 10500), "am_sideband typical ripple=0.02: lower_mv=1, upper_mv=1")
     assert result.returncode == 1 and "carrier_mv" in result.stderr
+
+
+def test_sideband_run_without_its_ripple_fails(tmp_path):
+    text = "am_sideband typical: carrier_mv=100, lower_mv=1, upper_mv=1"
+    result = run(tmp_path, gain_lines("typical", 9500, 10000, 10500), text)
+    assert result.returncode == 1 and "names no ripple" in result.stderr
+    result = run(tmp_path, gain_lines("typical", 9500, 10000, 10500), side_line("typical", 100, 1, 1, ripple="0"))
+    assert result.returncode == 1 and "no ripple" in result.stderr
+
+
+def test_prediction_uses_the_ripple_that_the_run_names(tmp_path):
+    # 1 %/% at typical (1.2 V): 20 mV gives m/2 = 1/120, 40 mV twice that
+    twenty = run(tmp_path, gain_lines("typical", 9500, 10000, 10500), side_line("typical", 100, 1, 1), "--record", "x")
+    forty = run(tmp_path, gain_lines("typical", 9500, 10000, 10500), side_line("typical", 100, 1, 1, ripple="0.04"), "--record", "x")
+    assert f"{20 * math.log10(1 / 120):.1f}" in twenty.stdout
+    assert f"{20 * math.log10(1 / 60):.1f}" in forty.stdout
 
 
 def test_missing_log_fails(tmp_path):
