@@ -214,11 +214,11 @@ integrator 74 mV from its lower rail at fast_hot.
 The servo loop crosses over at 33 to 130 kHz with at least 71.9 deg of phase margin (slow_cold,
 LO crest) at every corner and both LO extremes. After the supply ramp it settles to 1 % of a
 1.6 uA photodiode DC within 13.4 us (slow), against 50 us allowed. Both figures come from
-the extracted core in the clean-clone .ci/run of commit 01b89b6, the margin from the combined
+the extracted core in the clean-clone .ci/run of commit 0298110, the margin from the combined
 return ratio of a voltage and a current injection. The integrator's capacitor returns to the
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
-within 3.96 us of the supply ramp (slow_cold), read against a run that starts from the settled
+within 3.95 us of the supply ramp (slow_cold), read against a run that starts from the settled
 operating point.
 
 The servo is held while test_en is high, so its integrator keeps the charge that it settled to
@@ -350,8 +350,8 @@ gradient can still unbalance them.
 Results
 -------
 
-The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 01b89b6
-(19 minutes on 8 cores, 101 CPU minutes), with its margin to the nearer limit, where signoff gave SIGNOFF PASS for core_amp, cmfb and
+The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 0298110
+(14 minutes on 8 cores, 64 CPU minutes), with its margin to the nearer limit, where signoff gave SIGNOFF PASS for core_amp, cmfb and
 tnet and SIGNOFF OPEN for the channel. The channel's rows run with the core amplifier, the CMFB
 and the T-networks extracted, the core's fingers merged into the schematic's units, and the
 other blocks as schematics. The core_amp, cmfb and tnet rows come from those blocks alone,
@@ -365,9 +365,9 @@ ratio, which reads 10 to 11 deg below a voltage injection alone at the LO trough
 The extracted mismatch run keeps one mismatch draw for each unit of the core, as the schematic
 does.
 
-Supply rejection holds 34 dB in every one of the 100 mismatch samples, with 2.3 dB to spare at
-slow (sample 19, 36.3 dB), and the nominal channel keeps 4.6 dB at slow. Two of the project's
-own figures remain open. The ripple on the triode gate drive is 0.18 V/V at fast_hot (0.55 V/V
+Supply rejection holds 34 dB in every one of the 100 mismatch samples, with 1.9 dB to spare at
+slow (sample 20, 35.9 dB), and the nominal channel keeps 4.6 dB at slow. Two of the project's
+own figures remain open. The ripple on the triode gate drive is 0.15 V/V at fast_hot (0.55 V/V
 before the LO driver's current sources were brought into saturation) against a budget of
 0.02 V/V (psrr bench, extracted), and the core tails' current moves 50 to 68 %/V of supply up to
 20 MHz against a budget of 10 %/V (``make core-tails``, schematic).
@@ -396,15 +396,15 @@ specification's 4 kOhm.
 Gain against supply
 ~~~~~~~~~~~~~~~~~~~
 
-``make gain-supply`` runs the conversion bench from 0.95, 1 and 1.05 times each corner's supply
-(doc/runs/gain_supply.rst, commit 310c3b9, core, CMFB and T-networks extracted). The gain rises
-with supply by 0.63 % per % of supply at typical, 0.90 at slow (the most), 0.54 at fast, 0.78 at
-slow_cold and 0.59 at fast_hot, mostly through VA, which follows the limiter's tail current and
-the headroom of its loads.
+``make gain-supply`` runs the conversion bench's channel from its own supply at 0.95, 1 and 1.05
+times each corner's (doc/runs/gain_supply.rst, commit 55956da, core, CMFB and T-networks
+extracted). The gain rises with supply by 0.63 % per % of supply at typical, 0.90 at slow (the
+most), 0.54 at fast, 0.78 at slow_cold and 0.59 at fast_hot. These runs move the whole channel's
+supply and do not separate the blocks' shares.
 
 Supply ripple therefore modulates the IF tone. With 20 mV peak of sine ripple at 1 MHz on vdd
-(am_sideband bench, same run), the sidebands at 9 and 11 MHz read -44.6 and -43.3 dBc at
-typical, -41.5 and -40.8 dBc at slow and -44.6 and -44.3 dBc at fast_hot; m/2 from the
+(am_sideband bench, same run), the sidebands at 9 and 11 MHz read -44.2 and -43.2 dBc at
+typical, -41.2 and -40.7 dBc at slow and -44.5 and -44.1 dBc at fast_hot; m/2 from the
 sensitivity above predicts -45.7, -42.1 and -45.7 dBc, and the difference between the two
 sidebands shows some phase modulation beside the amplitude modulation. The ripple itself reaches the IF as
 0.07 to 0.09 mV at 1 MHz. A sensor logic that puts 20 mV on the supply thus sets a floor near
@@ -481,7 +481,7 @@ IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz, each wi
 an equal DC, and the LO at 91 MHz. The IF tones fall at 9 and 8.5 MHz and the third-order
 products at 9.5 and 8 MHz. IIP3 is where the slope-1 and slope-3 lines through the levels with a
 slope-3 product meet. It is 62.2 uA a tone at typical and 43.2 uA at slow_cold, the lowest of the
-five corners, against 5 uA required (iip3 bench in the CI run of commit 01b89b6, model parameters from the
+five corners, against 5 uA required (iip3 bench in the CI run of commit 0298110, model parameters from the
 extracted core, CMFB and T-networks and the other blocks' schematics).
 
 .. figure:: plots/two_tone.png
@@ -522,7 +522,7 @@ conversion gain.
      - Differential IF output, V(ifp) - V(ifn)
 
 The model agrees with the transistors' conversion gain within 0.10 to 0.29 dB over the five
-corners (model bench in the CI run of commit 01b89b6), reading 1 to 4 % high at each. Its supply rejection,
+corners (model bench in the CI run of commit 0298110), reading 1 to 4 % high at each. Its supply rejection,
 taken with the worst coupling between DC and 20 MHz, is 2 to 6 dB below the transistors'. The
 core's mismatch paths (pair wells and tails) are not in the model, so it gives the nominal
 channel's rejection only. Its input noise is white at the core's .noise figure at 100 MHz, with a

@@ -292,11 +292,12 @@ and tried the project from a fresh clone.
      - The top source is one wide pmos on its own diode without a cascode (top sits only 0.22 V
        below vdd at fast_hot), the pmos mirror runs at half its former overdrive, the cascode
        biases are re-split, the nmos cascodes widened and the limiter tail's base widened with
-       its upper part 1 um long (design notes, "LO driver in saturation").
-     - lo_driver_saturation (lo_sat bench) at every corner: least VDS - VDSAT 22.1 mV at fast_hot
-       and 28.9 to 36.8 mV elsewhere, in the clean-clone run of 892c019. gate_supply_ripple
-       falls from 0.55 to 0.18 V/V at fast_hot after three recorded attempts on the saturated
-       driver and stays on the pending list.
+       its upper part 1 um long; the top source's diode copies the core current through a
+       0.9 MHz low-pass (design notes, "LO driver in saturation").
+     - lo_driver_saturation (lo_sat bench, 19 devices) at every corner: least VDS - VDSAT
+       22.1 mV at fast_hot and 28.9 to 36.8 mV elsewhere, in the clean-clone run of 0298110.
+       gate_supply_ripple falls from 0.55 to 0.15 V/V at fast_hot after four recorded attempts
+       on the saturated driver and stays on the pending list.
    * - 25
      - With PDK_ROOT on an empty folder the make targets fail with messages that never name the
        kit.

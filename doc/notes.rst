@@ -65,13 +65,13 @@ Margins of every row
 
 Every row of the channel's configuration and of the drawn blocks' own, with its worst figure, its
 limit and its margin to the nearer limit (in the row's unit and in percent of that limit),
-from the clean-clone ``.ci/run`` of commit 01b89b6. Every figure is extracted in the sense that
+from the clean-clone ``.ci/run`` of commit 0298110. Every figure is extracted in the sense that
 signoff gives it: the core amplifier, the CMFB and the T-networks from their layouts (the
 core's fingers merged into the schematic's units) and the other blocks from their schematics.
 No run with every block on its schematic was made, so there is no schematic column; the
 crossing runs (doc/runs/crossings.rst) are schematic throughout but at other corners. The
 thinnest margins are the LO driver's saturation (2.1 mV at fast_hot), the core loop's phase
-margin (5.2 deg at the slow_cold trough), the supply rejection in mismatch (2.3 dB at slow) and
+margin (5.2 deg at the slow_cold trough), the supply rejection in mismatch (1.9 dB at slow) and
 the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pending.
 
 .. list-table::
@@ -104,9 +104,9 @@ the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pendin
      - 17.93 deg (36 % of the limit)
    * - startup
      - 5 us max
-     - 3.962 us
+     - 3.95 us
      - slow_cold
-     - 1.038 us (21 % of the limit)
+     - 1.05 us (21 % of the limit)
    * - lo_gate_headroom
      - 0 mV min
      - 216.5 mV
@@ -124,14 +124,14 @@ the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pendin
      - 4.58 dB (13 % of the limit)
    * - supply_rejection_mismatch
      - 34 dB min
-     - 36.26 dB
-     - slow sample 19
-     - 2.26 dB (7 % of the limit)
+     - 35.9 dB
+     - slow sample 20
+     - 1.9 dB (6 % of the limit)
    * - test_mode_gain
      - 10 % max
-     - 1.021 %
+     - 1.023 %
      - slow
-     - 8.979 % (90 % of the limit)
+     - 8.977 % (90 % of the limit)
    * - iip3
      - 5 uA min
      - 43.23 uA
@@ -164,7 +164,7 @@ the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pendin
      - 0.7088 dB (71 % of the limit)
    * - if_offset
      - reported
-     - 1.26 mV
+     - 1.346 mV
      - typical, sigma of 20 samples
      -
    * - sequencer_bench
@@ -204,9 +204,9 @@ the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pendin
      - 8.815 % (88 % of the limit)
    * - gate_supply_ripple
      - 0.02 V/V max
-     - 0.1814 V/V
+     - 0.1524 V/V
      - fast_hot
-     - -0.1614 V/V (-807 % of the limit)
+     - -0.1324 V/V (-662 % of the limit)
    * - lo_driver_saturation
      - 20 mV min
      - 22.08 mV
@@ -219,9 +219,9 @@ the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pendin
      - 11.92 deg (20 % of the limit)
    * - servo_startup
      - 50 us max
-     - 13.37 us
+     - 13.41 us
      - slow
-     - 36.63 us (73 % of the limit)
+     - 36.59 us (73 % of the limit)
    * - servo_rail_margin
      - 20 mV min
      - 73.73 mV
@@ -229,9 +229,9 @@ the core's DC gain (4.7 V/V at fast_hot); gate_supply_ripple is unmet and pendin
      - 53.73 mV (269 % of the limit)
    * - servo_rail_margin_mismatch
      - 20 mV min
-     - 55.42 mV
-     - fast_hot sample 6
-     - 35.42 mV (177 % of the limit)
+     - 53.65 mV
+     - fast_hot sample 11
+     - 33.65 mV (168 % of the limit)
    * - dc_gain
      - 45 V/V min, 120 V/V max
      - 49.71 V/V
@@ -354,7 +354,7 @@ The planted fault in the LO driver draws the limiter loads xrla and xrlb 0.7 um 
 from 5.76 kOhm to 2.92 kOhm, below the specification's 4 kOhm (conversion bench with the
 extracted core, `signoff sim` at fast_hot on a copy of commit 0011719 with the patch applied). On the
 saturated driver the same patch takes VA at fast_hot from 149 to 81 mV (lo_sweep) and the
-conversion gain there to 2.69 kOhm (faults check of the clean-clone run of commit 01b89b6).
+conversion gain there to 2.69 kOhm (faults check of the clean-clone run of commit 0298110).
 
 k1 against the gate drive
 -------------------------
@@ -479,10 +479,12 @@ table:
   0.1 to 0.2 V, and its upper part is 192/1 um (reference 32/1 um), which keeps 24 mV at the
   trough at fast_hot.
 
-lo_sat on the final cell (schematic, ``signoff sim`` at each corner): least margin 34.8 mV at
-typical, 34.5 at slow, 36.8 at fast, 28.9 at slow_cold (the nmos mirror under npg) and 22.1 mV at
-fast_hot (the constant-gm cascode xmnc1; the top source has 37 mV and the tail's upper part
-24 mV there). Widening xmnc1 alone, without the bias resistor re-split, took it to -9 mV at
+lo_sat on the final cell reads 19 devices: every current source and cascode of the constant-gm
+core and its cascode biases, the limiter's tail and its reference, the top source and its
+diode copy, and the tmid buffer's tail and sink. Least margin (schematic, ``signoff sim`` at each
+corner): 34.8 mV at typical, 29.5 at slow (the tmid buffer's tail), 36.8 at fast, 28.9 at
+slow_cold (the nmos mirror under npg) and 22.1 mV at fast_hot (the constant-gm cascode xmnc1;
+the top source has 39 mV and the tail's upper part 24 mV there). Widening xmnc1 alone, without the bias resistor re-split, took it to -9 mV at
 fast_hot: a wider cascode lowers its own VGS and so its own VDS.
 
 The first clean-clone run of the change (commit 40a1695) failed loop_drive_extremes: the held
@@ -585,39 +587,59 @@ by 5/8 of the ripple, which moves the tail current at the trough below 0.6 MHz.
      - 0.161
      - 0.225
    * - 7b
-     - 10 pF of pmos gate oxide from ntg to vdd (adopted)
+     - 8 pF of pmos gate oxide from ntg to vdd (adopted)
      - 0.110
      - 0.124
      - 0.178
+   * - 8
+     - the diode's copy of the core current through a 0.9 MHz low-pass on its gate (140 kOhm,
+       1.35 pF), after the second probe below (adopted)
+     - 0.077
+     - 0.084
+     - 0.135
 
-Attempt 7a made it worse: the diode then copies more of the core current's own ripple onto ntg.
+Attempt 7a made it worse, and the reason was read wrongly at first. The path table above put the
+top source's group down to its drain-gate overlap (0.37 pF to top, which is quiet against vdd).
+A second probe on the cell of attempt 7b replaced the diode's nmos copy of the core current by an
+ideal current of the same value: the crest ripple fell from 0.111 to 0.075 V/V at typical and
+from 0.164 to 0.133 V/V at fast_hot, and the worst frequency moved from about 2 MHz to 8 to
+12 MHz. So near 2 MHz the largest share was the core current's own supply ripple, copied into
+the diode and so onto the top source's gate; a stronger diode (7a) only let more of it through
+the gate capacitors. Attempt 8 filters the copy at its gate and reaches almost the ideal
+figure (0.077 and 0.135 V/V); without the 8 pF of attempt 7b the 10 MHz path, the overlap, comes
+back (0.106 and 0.169 V/V), so both stay.
 Each attempt was also to be judged by supply_rejection_mismatch at fast_hot, where the landed
 driver was the first supply path (35.91 dB in the worst of 20 samples). Attempt 5 and 7a were
 not run in mismatch. In attempt 6 one of the 20 samples at fast_hot (sample 20) found no
 operating point at the LO crest, so that corner gave no figure; attempt 7b read 37.66 dB there
-(and 37.03, 35.80, 38.08 and 35.79 dB at typical, slow, fast and slow_cold), and the final cell
-37.85 dB (``signoff sim`` psrr runs of scratch copies, then the clean-clone runs).
-The final cell (7b with the nmos cascodes re-split and the tail's upper part 1 um long) reads
-0.111 at typical, 0.122 at slow, 0.109 at fast, 0.106 at slow_cold and 0.164 V/V at fast_hot in
-lo_psrr. The worst corner falls from 0.54 to 0.16 V/V and typical rises from 0.067 to 0.111 V/V. What is left needs vg to follow tmid above 2 MHz and a top
-source whose gate does not see top, which a cascode would give but the 0.22 V of room at
-fast_hot does not allow; a regulated top (the fourth attempt of the first cut) on a pmos that
-is now saturated is the next step.
+(and 37.03, 35.80, 38.08 and 35.79 dB at typical, slow, fast and slow_cold), the cell of 7b with
+the tail change 37.85 dB, and attempt 8 37.75 dB (``signoff sim`` psrr runs of scratch copies,
+then the clean-clone runs). Each added device reorders the fixed-seed draws, so every figure is
+the worst of its own 20 samples.
+The final cell (attempt 8, with the nmos cascodes re-split and the tail's upper part 1 um long)
+reads 0.077 at typical, 0.084 at slow, 0.079 at fast, 0.071 at slow_cold and 0.135 V/V at
+fast_hot in lo_psrr. The worst corner falls from 0.54 to 0.14 V/V and typical rises from 0.067 to
+0.077 V/V. What is left is the bench's floor, where vg does not follow tmid above 2 MHz, the
+overlap path near 10 MHz, and at fast_hot the top source alone (0.13 V/V with its gate following
+vdd, as its VSD moves); a cascode would answer the last two but the 0.22 V of room at fast_hot
+does not allow one, so a regulated top on the now saturated pmos is the next step.
 
-The channel's rows judge the change (clean-clone ``.ci/run`` of commit 892c019, core, CMFB
-and T-networks extracted; the clean-clone run of 01b89b6, which changes documents, records and
-the model's default parameters, read every figure of the channel the same). gate_supply_ripple reads 0.108, 0.125, 0.103, 0.108 and 0.181 V/V at
-typical, slow, fast, slow_cold and fast_hot, against 0.085 to 0.548 V/V before. The worst
-mismatch sample of supply_rejection_mismatch rises at every corner: typical 36.95 to 37.23 dB,
-slow 36.19 to 36.26, fast 37.78 to 38.26, slow_cold 36.58 to 37.16 and fast_hot 35.91 to
-37.85 dB, where the LO driver had been the first supply path. The nominal supply_rejection is
-38.58 dB at slow (39.24 before), the lit crest at 0.2 MHz, which the servo sets.
-servo_rail_margin_mismatch now runs at fast_hot as well as typical and reads 55.4 mV there
-(sample 6) and 94.4 mV at typical. The core loop's phase margin at the slow_cold trough is
+The channel's rows judge the change (clean-clone ``.ci/run`` of commit 0298110, core, CMFB
+and T-networks extracted). gate_supply_ripple reads 0.076, 0.089, 0.076, 0.072 and 0.152 V/V at
+typical, slow, fast, slow_cold and fast_hot, against 0.085 to 0.548 V/V before (0.108 to
+0.181 V/V after attempt 7b, in the clean-clone runs of 892c019 and 01b89b6). The worst mismatch
+sample of supply_rejection_mismatch reads 36.90 dB at typical, 35.90 at slow, 37.72 at fast,
+36.61 at slow_cold and 37.75 dB at fast_hot, where the LO driver had been the first supply path
+(before the change 36.95, 36.19, 37.78, 36.58 and 35.91 dB; after attempt 7b, with other draws,
+37.23, 36.26, 38.26, 37.16 and 37.85 dB). The nominal supply_rejection is 38.58 dB at slow
+(39.24 before), the lit crest at 0.2 MHz, which the servo sets.
+servo_rail_margin_mismatch now runs at fast_hot as well as typical and reads 53.7 mV there
+(sample 11) and 90.8 mV at typical. The core loop's phase margin at the slow_cold trough is
 55.24 deg (56.18 before), the lower trough giving a lower R_F.
 
 
-The crossing runs (``make crossings``, schematic, doc/runs/crossings.rst) hold the LO rows at the
+The crossing runs (``make crossings`` at 55956da, whose working tree differed only in the
+gain-supply record, schematic, doc/runs/crossings.rst) hold the LO rows at the
 ff, 0 C, wcs, 1.26 V crossing: gate headroom 461 mV, triode margin 14.6 mV (16.5 mV before the
 change) and conversion gain 15.5 kOhm. At ss, 70 C, bcs, 1.14 V, where VA_peak is largest and
 the crest of vg reaches 0.99 V, lo_sat reads -57 mV on the tail's upper part at the trough,
@@ -1654,15 +1676,18 @@ with beta R over the corners by design.
 CPU by bench
 ~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit 01b89b6 (empty HOME, `make test` on 8 cores) took 19.3
-minutes of wall time and 101.1 CPU minutes (98.9 user, 2.2 system), against 105.6 CPU minutes
-for 90a916a before the LO driver's change. The longest single simulation was the testmode deck
-at fast, 6.1 CPU minutes. The table below was sampled from /proc every 2 s during that run, by
-the working folder of each process, from the start of the channel's configuration on; it holds
-84.1 of the 101.1 minutes. The rest is the measurement tests, drawing and extraction and the
-block configurations that ran before the sampler started, the three planted faults' reruns,
-whose copies of the project lie outside the clone, the stock flow, which runs in its own folder,
-and processes shorter than one sample. The new saturation row costs 0.2 CPU minutes.
+The clean-clone ``.ci/run`` of commit 0298110 (empty HOME, `make test` on 8 cores) took 13.9
+minutes of wall time and 63.6 CPU minutes (62.3 user, 1.4 system). The same benches took 101.1
+CPU minutes in the clean-clone run of 01b89b6 and 94.2 in that of a76a970, on the same machine
+with the same netlists but for two devices; the machine's speed moved between the runs, so the
+budget is judged on the largest of the three. In the run of 0298110 the longest single
+simulation was the testmode deck at fast, 3.6 CPU minutes (6.1 in the run of 01b89b6). The
+table below was sampled from /proc every 2 s during that run, by the working folder of each
+process, from the start of the channel's configuration on; it holds 51.1 of the 63.6 minutes.
+The rest is the measurement tests, drawing and extraction and the block configurations that
+ran before the sampler started, the three planted faults' reruns, whose copies of the project
+lie outside the clone, the stock flow, which runs in its own folder, and processes shorter than
+one sample. The saturation row costs 0.15 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1673,65 +1698,65 @@ and processes shorter than one sample. The new saturation row costs 0.2 CPU minu
      - Longest run
    * - testmode
      - 5
-     - 29.7
-     - 6.1 (fast)
+     - 17.7
+     - 3.6 (fast)
    * - startup, the settled run and the ramp run
      - 5
-     - 15.0
-     - 3.2 (fast)
+     - 9.7
+     - 2.0 (fast_hot)
    * - model (block runs, model in Icarus and Verilator, conversion and psrr decks)
      - 5
-     - 7.1
-     - 1.6 (slow)
+     - 3.9
+     - 0.8 (fast)
    * - psrr, nominal and 20 samples at every corner
      - 105
-     - 5.6
-     - 0.1
-   * - loop
-     - 10
-     - 4.8
-     - 0.5 (slow_cold, trough)
+     - 3.3
+     - 0.06
    * - lodrive
      - 5
-     - 4.6
-     - 1.0 (fast)
+     - 2.9
+     - 0.6 (slow)
+   * - loop
+     - 10
+     - 2.7
+     - 0.3 (slow_cold, trough)
    * - conversion
      - 5
-     - 4.2
-     - 0.9 (typical)
+     - 2.4
+     - 0.5 (typical)
    * - iip3 (block runs and the model's two-tone test)
      - 5
-     - 2.9
-     - 0.7 (fast_hot)
+     - 1.6
+     - 0.4 (fast)
    * - servo_startup
      - 5
-     - 2.0
-     - 0.4 (fast_hot)
+     - 1.4
+     - 0.3 (typical)
    * - noise
      - 2
-     - 1.1
-     - 0.6 (crest)
+     - 0.8
+     - 0.4 (crest)
    * - servo_rails, nominal at every corner and 20 samples at typical and fast_hot
-     - 42
-     - 0.6
+     - 33 sampled of 45
+     - 0.5
      - 0.05
    * - sequencer's Icarus run around the model
      - 1
+     - 0.2
+     - 0.2
+   * - servo_loop, supply, cmloop, offset, tnet_block
+     - 30
      - 0.5
-     - 0.5
-   * - servo_loop, offset, cmloop, supply
-     - 33
-     - 1.1
-     - 0.2 (supply)
+     - 0.1 (supply)
    * - lo_sat, the LO driver's saturation row
      - 5
-     - 0.2
-     - 0.06 (slow_cold)
+     - 0.15
+     - 0.04 (slow_cold)
 
 The testmode deck is still the largest share, with its longest run under half the 15-minute
-bound. The make targets outside CI (gain-supply, crossings, curves) are not in this budget; the
-am_sideband run of ``make gain-supply`` is its longest, a 2.3 us transient of the channel at
-each of three corners.
+bound in the slowest of the three runs. The make targets outside CI (gain-supply, crossings,
+curves) are not in this budget; the am_sideband runs of ``make gain-supply`` are its longest,
+a 2.3 us transient of the channel at each of three corners.
 
 Simulator checks
 ----------------

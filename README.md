@@ -82,8 +82,9 @@ signoff prints "on the schematic" for a row whenever at least one block of its r
 schematic, so every channel row reads so although the three drawn blocks ran extracted. No run
 of the channel with every block on its schematic was made for this table, so each row has its
 extracted figure alone. The figures come from one run of `.ci/run` on a clean clone of commit
-01b89b6 with an empty HOME (19.3 minutes on 8 cores, 101.1 CPU minutes, longest single run
-the testmode deck at fast with 6.1 CPU minutes): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia, whose one open
+0298110 with an empty HOME (13.9 minutes on 8 cores, 63.6 CPU minutes, longest single run the
+testmode deck at fast with 3.6 CPU minutes; the same benches took 101.1 CPU minutes and 6.1 for
+that deck in the run of 01b89b6, as the machine's speed moved): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia, whose one open
 item is the own row gate_supply_ripple, on the pending list. The three planted faults of the
 channel and the layout fault of tnet were caught. The worst corner is named, and the margin is
 the distance to the limit in the row's unit and in percent of the limit; the datasheet
@@ -95,11 +96,11 @@ the distance to the limit in the row's unit and in percent of the limit; the dat
 | conversion gain, every corner | 4 kOhm min | 5.62 kOhm | fast_hot | 1.62 kOhm (40 %) | met |
 | core loop phase margin, both LO extremes | 50 deg min | 55.2 deg | slow_cold, trough | 5.2 deg (10 %) | met |
 | common-mode loop phase margin | 50 deg min | 67.9 deg | fast | 17.9 deg (36 %) | met |
-| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.96 us | slow_cold | 1.04 us (21 %) | met |
+| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.95 us | slow_cold | 1.05 us (21 %) | met |
 | gate headroom below vdd | 0 mV min | 217 mV | fast_hot | 217 mV | met |
 | triode margin, from M1's own threshold | 0 mV min | 19.0 mV | slow_cold | 19.0 mV | met |
 | supply rejection, DC to 20 MHz | 34 dB min | 38.6 dB | slow | 4.6 dB (13 %) | met |
-| supply rejection, 20 mismatch samples at every corner | 34 dB min | 36.3 dB | slow, sample 19 | 2.3 dB (7 %) | met |
+| supply rejection, 20 mismatch samples at every corner | 34 dB min | 35.9 dB | slow, sample 20 | 1.9 dB (6 %) | met |
 | test-mode gain error, sequencer through d_cosim, dark hold | 10 % max | 1.02 % | slow | 8.98 % (90 %) | met |
 | input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.85 pA/rtHz | typical, crest | 3.15 pA/rtHz (39 %) | met (stretch 5 met) |
 | supply current, test mode off | 12 mA max | 6.99 mA | typical | 5.01 mA (42 %) | met |
@@ -110,29 +111,29 @@ the distance to the limit in the row's unit and in percent of the limit; the dat
 | routed sequencer, violations | 0 max | 0 | | 0 | met |
 | sequencer slack, slow, 5% derate | 0 ns min | 0.42 ns | | 0.42 ns | met |
 | sequencer slack, fast, 5% derate | 0 ns min | 0.18 ns | | 0.18 ns | met |
-| IF output offset, untrimmed | reported | 1.26 mV sigma | 20 samples | | reported |
+| IF output offset, untrimmed | reported | 1.35 mV sigma | 20 samples | | reported |
 | own: held gate-drive extremes, loop bench | 10 % max | 2.80 % | slow_cold | 7.20 % (72 %) | met |
 | own: held gate-drive extremes, noise bench | 10 % max | 1.18 % | typical | 8.82 % (88 %) | met |
-| own: gate-drive supply ripple, DC to 20 MHz | 0.02 V/V max | 0.181 V/V | fast_hot | -0.161 V/V (-807 %) | unmet, pending |
+| own: gate-drive supply ripple, DC to 20 MHz | 0.02 V/V max | 0.152 V/V | fast_hot | -0.132 V/V (-662 %) | unmet, pending |
 | own: LO driver's least VDS - VDSAT | 20 mV min | 22.1 mV | fast_hot | 2.1 mV (10 %) | met |
 | own: dc servo loop phase margin | 60 deg min | 71.9 deg | slow_cold, crest | 11.9 deg (20 %) | met |
 | own: dc servo start-up to 1 % | 50 us max | 13.4 us | slow | 36.6 us (73 %) | met |
 | own: servo integrator saturation margin | 20 mV min | 73.7 mV | fast_hot | 53.7 mV (269 %) | met |
-| own: the same, 20 mismatch samples at typical and fast_hot | 20 mV min | 55.4 mV | fast_hot, sample 6 | 35.4 mV (177 %) | met |
+| own: the same, 20 mismatch samples at typical and fast_hot | 20 mV min | 53.7 mV | fast_hot, sample 11 | 33.7 mV (168 %) | met |
 
 The phase margins are the combined return ratio of a voltage and a current injection at the
 break. The voltage injection alone reads about 10 deg more at the trough. The supply rejection's
-mismatch run reads 37.23, 36.26, 38.26, 37.16 and 37.85 dB in its worst sample at typical, slow,
+mismatch run reads 36.90, 35.90, 37.72, 36.61 and 37.75 dB in its worst sample at typical, slow,
 fast, slow_cold and fast_hot. The LO driver now keeps every current source and cascode in
 saturation at every corner (design notes, "LO driver in saturation"), which took the worst
-sample at fast_hot from 35.91 to 37.85 dB and the gate ripple there from 0.55 to 0.18 V/V. The
+sample at fast_hot from 35.91 to 37.75 dB and the gate ripple there from 0.55 to 0.15 V/V. The
 plan's 40 dB is not reached in the worst sample at any corner. Start-up is read against a run
 that starts from the settled operating point, because the servo still moves the outputs at the
 end of the 8 us ramp run.
 
 The conversion gain on the extracted core is 10.43, 11.38, 8.22, 14.07 and 5.62 kOhm at typical,
 slow, fast, slow_cold and fast_hot. It rises with supply by 0.54 to 0.90 % per % (slow the most),
-and 20 mV peak of supply ripple at 1 MHz puts sidebands of -40.8 to -44.6 dBc beside the IF tone
+and 20 mV peak of supply ripple at 1 MHz puts sidebands of -40.7 to -44.5 dBc beside the IF tone
 (`make gain-supply`, doc/runs/gain_supply.rst). At typical the gain rises with the gate drive
 amplitude VA at 10.29 kOhm per 100 mV from 32 to 148 mV, but bends by 7 % over that span, so the
 straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracted, with only the
@@ -163,7 +164,7 @@ which `make test` prints.
 
     make sim     # the channel at typical, printing the conversion gain
     make test    # the measurement code's tests, then signoff run on every configuration
-                 # 19.3 minutes on 8 cores and 101.1 CPU minutes in the last clean-clone run; not timed on 2 cores
+                 # 13.9 to 19.3 minutes on 8 cores and 63.6 to 101.1 CPU minutes in the last clean-clone runs; not timed on 2 cores
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
 `make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
