@@ -1,6 +1,7 @@
 susfmtia conversion gain against supply: the supply scaled from the corner's own, with sine ripple
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include quad_idle.inc
 .include test_pins.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_ac=0 ipd_rf=1.6u ipd_phase=0
 .param ipd_dc={ipd_rf}
@@ -11,7 +12,7 @@ susfmtia conversion gain against supply: the supply scaled from the corner's own
 * the channel alone runs from the scaled supply, with ripple of the given peak on it; the
 * fixture's vdd feeds only ideal sources
 vsupx vddx 0 dc {vdd*supply_scale} sin({vdd*supply_scale} {ripple} {ripple_freq})
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vddx 0 susfmtia
+xdut inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn vddx 0 susfmtia
 
 * lo through a coupling capacitor and 50 ohm
 vlo los 0 dc 0 sin(0 {lo_amp} 90e6)

@@ -1,13 +1,14 @@
 susfmtia conversion gain against the gate drive amplitude, 100 mhz to 10 mhz at 1.6 ua
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include quad_idle.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_ac=0 ipd_rf=1.6u ipd_phase=0
 .param ipd_dc={ipd_rf}
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 .param lo_amp=0.4
 .param tail_step=0
 
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
+xdut inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn vdd 0 susfmtia
 
 * lo through a coupling capacitor and 50 ohm
 vlo los 0 dc 0 sin(0 {lo_amp} 90e6)

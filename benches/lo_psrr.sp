@@ -9,7 +9,7 @@ vlo lohold lostep dc {vdd*5/8}
 vlostep lostep 0 dc -0.4
 rlo lohold lo 50
 
-xdut lo tmid vg ib vdd 0 lo_driver
+xdut lo 0 0 tmid vg ib vdd 0 lo_driver
 
 * both feedback shunts and the gate wiring
 * The t nodes move as the channel's tmid does per volt of supply: 0.31 at dc, falling through

@@ -14,7 +14,7 @@ rlo losource locouple 50
 clo locouple lo 10p
 rhold locouple lo 1e12
 
-xdut lo tmid vg ib vdd 0 lo_driver
+xdut lo 0 0 tmid vg ib vdd 0 lo_driver
 
 * both feedback shunts and the gate wiring
 xm1a ta vg tmid 0 sg13_lv_nmos w=6u l=0.5u

@@ -1,12 +1,13 @@
 susfmtia triode gate headroom and triode margin at the rated input
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include quad_idle.inc
 .include test_pins.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_dc=2.4u ipd_ac=0 ipd_rf=2.4u ipd_phase=0
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 .param lo_amp=0.4
 
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
+xdut inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn vdd 0 susfmtia
 
 vlo los 0 dc 0 sin(0 {lo_amp} 90e6)
 rlo los loc 50

@@ -1,12 +1,13 @@
 susfmtia differential loop gain at the lo extremes
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include quad_idle.inc
 .include test_pins.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_dc=1.6u ipd_ac=0 ipd_rf=0 ipd_phase=0
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 .param lo_extreme=-1
 
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn ampp ampn fbp fbn inp inn fbp fbn vdd 0 susfmtia_open
+xdut inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn ampp ampn fbp fbn inp inn fbp fbn vdd 0 susfmtia_open
 
 * loop probe, zero at dc: a voltage and a current injection at the break, run one at a time
 vprp fbp ampp dc 0 ac 0.5

@@ -1,12 +1,13 @@
 susfmtia input current noise at 100 mhz at the lo extremes
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include quad_idle.inc
 .include test_pins.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_dc=1.6u ipd_ac=1 ipd_rf=0 ipd_phase=0
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 .param lo_extreme=-1
 
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
+xdut inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn vdd 0 susfmtia
 
 * lo held through 50 ohm as in the loop deck, and run at 0.4 v peak for the gate swing
 vlo los lox dc {vdd*5/8} sin({vdd*5/8} 0.4 90e6)

@@ -1,11 +1,12 @@
 susfmtia differential supply rejection, dc to 20 mhz
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include quad_idle.inc
 .include test_pins.inc
 .param ramp=0 supply_ac=1 dark=15.5n ipd_dc=0 ipd_ac=0 ipd_rf=0 ipd_phase=0
 .param clk_on=0 clk_delay=0 ten=0 ten_at=1n code0=0 code1=0
 
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd 0 susfmtia
+xdut inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn vdd 0 susfmtia
 
 * lo held through 50 ohm at each extreme in turn; the injector is present and off
 vlo los lox dc {vdd*5/8}

@@ -1,13 +1,14 @@
 susfmtia test-mode gain against external injection
 .include ../cells/susfmtia.spice
 .include fixture.inc
+.include quad_idle.inc
 .param ramp=0 supply_ac=0 dark=15.5n ipd_dc=0 ipd_ac=0 ipd_rf=0 ipd_phase=0
 .param clk_on=1 clk_delay=600n
 .param lo_amp=0.4
 .param last_step=2 max_step=40p
 
 * injector outputs brought out through an ammeter, which is a bench measurement element
-xdut inp inn lo iref rfclk test_en amp0 amp1 ifp ifn outp outn outp outn injp inn outp outn vdd 0 susfmtia_open
+xdut inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn outp outn outp outn injp inn outp outn vdd 0 susfmtia_open
 vinj injp inp dc 0
 
 * external 1.6 ua tone until 600 ns, where the second tone cancels it while the sequencer raises

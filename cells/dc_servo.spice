@@ -1,4 +1,12 @@
-.subckt dc_servo outp outn inp inn hold ib vdd vss
+.subckt dc_servo outp outn inp inn test_en quad_hold ib vdd vss
+
+* hold, in test mode or quadrature mode
+xmtrack1 track test_en vss vss sg13_lv_nmos w=0.3u l=0.13u   ; small logic
+xmtrack2 track quad_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmtrack3 tracknode test_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; doubled for the series pair
+xmtrack4 track quad_hold tracknode vdd sg13_lv_pmos w=1.2u l=0.13u
+xmhold1 hold track vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmhold2 hold track vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * bias
 xmref ib ib vdd vdd sg13_lv_pmos w=10u l=4u              ; 10 ua diode, long for low pedestal noise
@@ -16,12 +24,26 @@ xrsn outn sensen vss rhigh w=0.5u l=70u
 
 * integrator, 0.1 ua tail
 xmotail otail ib vdd vdd sg13_lv_pmos w=0.5u l=20u       ; sets the integrator's gm near 1.4 us
-xmhold ots hold otail vdd sg13_lv_pmos w=1u l=0.13u      ; off while held, so vint keeps its charge
+xmhold ots hold otail vdd sg13_lv_pmos w=1u l=0.13u      ; off while held
 xmoa odiode sensep ots ots sg13_lv_pmos w=10u l=5u       ; own well, large for a small offset
 xmob vint sensen ots ots sg13_lv_pmos w=10u l=5u
 xmla odiode odiode vss vss sg13_lv_nmos w=1u l=20u       ; long, mirror error under 2 %
 xmlb vint odiode vss vss sg13_lv_nmos w=1u l=20u
-xcint vint vcr cap_cmim w=72u l=72u                      ; 8 pf to vcr, so vint starts equal to vcr
+xcint vheld vcr cap_cmim w=72u l=72u                     ; 8 pf to vcr, so vheld starts equal to vcr
+
+* held correction
+* The open tail still leaks about 1.4 nA at ff and 70 C, and the charge left on ots and odiode
+* would keep the pair and its mirror conducting for microseconds, decaying as 1/t. The hold
+* therefore also pulls both nodes to vss and opens the integrator's output from the capacitor,
+* parking it on vcr. Both ends of the open switch then sit near vcr, 0.2 V above its gate.
+* The steering gate leaks about 40 pA at ff and 70 C, so the other steering gate is held on an
+* equal capacitor and the two drift together.
+xmsample vint track vheld vss sg13_lv_nmos w=0.3u l=2u   ; long, low leakage; its resistance is in series with 8 pf only
+xmpark vint hold vcr vss sg13_lv_nmos w=0.3u l=1u
+xmstopcs ots hold vss vss sg13_lv_nmos w=0.3u l=1u
+xmstopmirror odiode hold vss vss sg13_lv_nmos w=0.3u l=1u
+xmsampleref vcr track vheldref vss sg13_lv_nmos w=0.3u l=2u ; as xmsample
+xcintref vheldref vcr cap_cmim w=72u l=72u               ; as xcint
 
 * control reference
 * vcr comes from rppd, which spreads far less over the corners than rhigh. On rhigh it
@@ -36,8 +58,8 @@ xrcr vcr vss vss rppd w=0.5u l=420u                      ; about 220 kohm, vcr 0
 xmctailp csp ib vdd vdd sg13_lv_pmos w=8u l=8u             ; 4 ua, long for output resistance
 xmctailn csn ib vdd vdd sg13_lv_pmos w=8u l=8u
 xrd csp csn vss rhigh w=0.5u l=7u                        ; 20 kohm, 8 ua of steering over about 0.25 v
-xmcp dgp vcr csp csp sg13_lv_pmos w=8u l=1u              ; own wells
-xmcn dgn vint csn csn sg13_lv_pmos w=8u l=1u
+xmcp dgp vheldref csp csp sg13_lv_pmos w=4u l=0.5u        ; own wells, small gates for little leakage while held
+xmcn dgn vheld csn csn sg13_lv_pmos w=4u l=0.5u
 
 * sink mirrors
 xmdp dgpx dgp vss vss sg13_lv_nmos w=8u l=8u             ; as the sinks
@@ -64,7 +86,9 @@ xw3 sensen vss cparasitic c=5f
 xw4 otail vss cparasitic c=2f
 xw5 ots vss cparasitic c=5f
 xw6 odiode vss cparasitic c=5f
-xw7 vint vss cparasitic c=5f
+xw7 vint vss cparasitic c=3f
+xw21 vheld vss cparasitic c=3f
+xw22 vheldref vss cparasitic c=3f
 xw8 vcr vss cparasitic c=5f
 xw9 csp vss cparasitic c=10f
 xw10 csn vss cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt lo_driver lo tmid vg ib vdd vss
+.subckt lo_driver lo lo_iq quad_en tmid vg ib vdd vss
 
 * constant-gm core
 * Both mirrors are low-voltage cascodes. Without them the core current moves about 40 %/V with vdd
@@ -53,6 +53,20 @@ xrlolow3 lolow2 lolow3 vss rhigh w=0.5u l=16.2u
 xrlolow4 lolow3 lolow4 vss rhigh w=0.5u l=16.2u
 xrlolow5 lolow4 vss vss rhigh w=0.5u l=16.2u
 
+* lo select
+* quad_en high swaps the lo pin for lo_iq, shifted to 3/8 and 7/8 of vdd. The shift is a divider
+* of the same rhigh as ref, so both levels stay a quarter of vdd either side of it.
+xmqi1 quad_enb quad_en vss vss sg13_lv_nmos w=0.3u l=0.13u ; small logic
+xmqi2 quad_enb quad_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmsel1 lo quad_enb lin vss sg13_lv_nmos w=2u l=0.13u     ; about 1 kohm into the 50 ff gate
+xmsel2 lo quad_en lin vdd sg13_lv_pmos w=4u l=0.13u
+xmsel3 shift quad_en lin vss sg13_lv_nmos w=2u l=0.13u
+xmsel4 shift quad_enb lin vdd sg13_lv_pmos w=4u l=0.13u
+xrshift1 lo_iq shift vss rhigh w=1u l=6u                ; 9 kohm, 4 : 1 : 3 in conductance
+xrshift2 shift vss vss rhigh w=1u l=24u                 ; 36 kohm
+xrshift3 shift shifthigh vss rhigh w=1u l=8u            ; 12 kohm
+xmshift shifthigh quad_enb vdd vdd sg13_lv_pmos w=4u l=0.13u ; opens the divider in the heterodyne mode
+
 * limiter
 xmptd ntdp npg vdd vdd sg13_lv_pmos w=32u l=2u ng=4     ; copy of the core current
 xmptdc ntd vbp ntdp vdd sg13_lv_pmos w=32u l=0.5u ng=2 ; cascode, wide so mptd keeps its room
@@ -68,7 +82,7 @@ xcntd ntd vss cap_cmim w=40u l=40u                     ; 2.4 pf, tail swing kick
 * states, and the held crest of the drive sat 12 mV below the running one at slow_cold.
 xmtail tail ntd tailmid vss sg13_lv_nmos w=192u l=1u ng=24 ; 6x, 78 ua at typical, cascode part
 xmtailbase tailmid ntd vss vss sg13_lv_nmos w=96u l=3u ng=12 ; long base, 6x the reference's
-xmlo vgdummy lo tail vss sg13_lv_nmos w=16u l=0.3u ng=4 ; small, the off gate couples little lo
+xmlo vgdummy lin tail vss sg13_lv_nmos w=16u l=0.3u ng=4 ; small, the off gate couples little lo
 xmref vg ref tail vss sg13_lv_nmos w=16u l=0.3u ng=4
 xrla top vg vss rhigh w=1u l=1.4u                      ; 2.2 kohm, i*r about 170 mv
 xrlb top vgdummy vss rhigh w=1u l=1.4u

@@ -1,6 +1,6 @@
 lo driver for the model: gate drive with the bench's lo, loaded by both t-networks
 
-xdut lo tmid vg ib vdd 0 lo_driver
+xdut lo 0 0 tmid vg ib vdd 0 lo_driver
 vsup vdd 0 {vdd}
 iib ib 0 10u
 

@@ -1,6 +1,6 @@
 lo driver for the model: gate-drive ripple per volt of supply with the lo held at each extreme
 
-xdut lo tmid vg ib vdd 0 lo_driver
+xdut lo 0 0 tmid vg ib vdd 0 lo_driver
 vsup vdd 0 dc {vdd} ac 1
 iib ib 0 10u
 

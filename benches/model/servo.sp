@@ -1,7 +1,7 @@
 dc servo for the model: steering, integrator, offset, sink conductance and supply coefficient
 .param force=0 sense=0
 
-xdut outp outn inp inn hold ib vdd 0 dc_servo
+xdut outp outn inp inn hold 0 ib vdd 0 dc_servo
 vsup vdd 0 dc {vdd} ac 0
 iib ib 0 10u
 vhold hold 0 0
