@@ -134,6 +134,7 @@ curves: extract
 	$(SIGNOFF) sim signoff/susfmtia.toml psrr -j 2 --corner $(ALL_CORNERS) --samples 0 --out $(CURVES)/psrr_corners | tee $(CURVES)/psrr_corners.log
 	$(SIGNOFF) sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20 --out $(CURVES)/psrr_mismatch | tee $(CURVES)/psrr_mismatch.log
 	$(SIGNOFF) sim signoff/susfmtia.toml noise -j 2 --corner typical --at lo_extreme=-1,1 --out $(CURVES)/noise | tee $(CURVES)/noise.log
+	$(SIGNOFF) sim signoff/susfmtia.toml quad --corner typical --out $(CURVES)/quad | tee $(CURVES)/quad.log
 	$(PYTHON) doc/plot_curves.py $(CURVES) doc/plots
 
 # the datasheet's results at every corner, from the values that make signoff leaves; RUN names that run

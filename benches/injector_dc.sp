@@ -85,7 +85,7 @@ reset
 
 * on, clock running
 tran 10p 211n 0 20p
-linearize i(vout) i(vinj)
+linearize i(vout) i(vinj) v(rfclk)
 let t = time
 let inout = i(vout)
 let sel = (t ge tstart) and (t lt tstop)
@@ -97,7 +97,7 @@ let iout_peak_ua = mean(inout*high)/mean(high)*1e6
 let idd_on_ma = -mean(i(vinj)*sel)/nsel*1e3
 set iout_peak_ua = $&iout_peak_ua
 set idd_on_ma = $&idd_on_ma
-wrdata injector_on.txt inout
+wrdata injector_on.txt inout v(rfclk)
 
 * off, clock running
 alterparam enable=0

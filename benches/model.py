@@ -126,6 +126,34 @@ def gate_drive(time, drive, lo=90e6, start=400e-9, periods=20):
     return amplitude, average, float(drive[inside].min()), float(drive[inside].max())
 
 
+def edge_time(time, drive, lo=90e6, start=400e-9, periods=20):
+    """Full ramp time of the gate drive, 1.25 times its mean 10 to 90 % rise and fall."""
+    inside = (time >= start) & (time <= start + periods / lo)
+    low, high = float(drive[inside].min()), float(drive[inside].max())
+    if high <= low:
+        raise BenchError("the gate drive does not swing")
+    span = []
+    for direction in (1, -1):
+        first, last = (low + 0.1 * (high - low), low + 0.9 * (high - low))[::direction]
+        begins = crossings(time[inside], drive[inside], first, direction)
+        ends = crossings(time[inside], drive[inside], last, direction)
+        for begin in begins:
+            later = ends[ends > begin]
+            if later.size:
+                span.append(later[0] - begin)
+    if len(span) < 2 * periods - 4:
+        raise BenchError(f"found {len(span)} edges of the gate drive in {periods} periods")
+    return 1.25 * float(numpy.median(span))
+
+
+def crossings(time, value, level, direction):
+    """Times at which value passes level, rising for direction 1 and falling for -1."""
+    above = direction * (value - level) > 0
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def tee(z11, z21, z22, z12, omega):
     """R2, R1, shunt conductance, C1 and the t-node capacitance from open-circuit impedances.
     Each z is a pair (at 1 kHz, at 100 MHz)."""
@@ -222,7 +250,7 @@ def parameters(work, lit=1.6e-6):
     values, folder = spice(os.path.join(BLOCKS, "lo_drive.sp"), work)
     time, drive = measure.read(os.path.join(folder, "lo_drive.txt"))
     va, mean, trough, crest = gate_drive(time, drive)
-    found.update(VA=va, VGS_MEAN=mean, VGS_TROUGH=trough, VGS_CREST=crest)
+    found.update(VA=va, VGS_MEAN=mean, VGS_TROUGH=trough, VGS_CREST=crest, T_EDGE=edge_time(time, drive))
     values, folder = spice(os.path.join(BLOCKS, "lo_ripple.sp"), work)
     found["K_GATE"] = max(need(values, "ripple_trough", "lo_ripple"), need(values, "ripple_crest", "lo_ripple"))
 
@@ -279,7 +307,7 @@ def parameters(work, lit=1.6e-6):
     return found
 
 
-ORDER = ["VDD", "VA", "VGS_MEAN", "VGS_TROUGH", "VGS_CREST", "K_GATE", "R1", "R2", "C1", "C_T", "G0", "G_TROUGH",
+ORDER = ["VDD", "VA", "VGS_MEAN", "VGS_TROUGH", "VGS_CREST", "T_EDGE", "K_GATE", "R1", "R2", "C1", "C_T", "G0", "G_TROUGH",
          "G_CREST", "BETA", "A0", "A1", "A2", "B1", "B2", "B3", "B4", "B5", "A_FIT_ERROR", "VL", "C_IN", "I_NOISE", "GBUF", "FBUF", "QBUF", "VLBUF", "G_STEER",
          "I_RANGE", "GM_INT", "C_INT", "G_SINK", "V_OS", "K_SERVO"]
 
@@ -329,6 +357,25 @@ def model_gain(program, folder, current=1.6e-6):
     execute(program, folder, {"I_RF": current})
     time, output = measure.read(os.path.join(folder, "model_if.txt"))
     return measure.tone(time, output, 10e6, 300e-9, 3) / current
+
+
+def quadrature_gain(levels, current):
+    """K_q from the settled outputs at lo phases 0, 90, 180 and 270 deg."""
+    in_phase, quadrature = levels[0] - levels[180], levels[90] - levels[270]
+    if current <= 0:
+        raise BenchError("the quadrature gain needs a positive current")
+    return math.hypot(in_phase, quadrature) / (2 * current)
+
+
+def model_quadrature(work, include, current=1.6e-6):
+    """The model's K_q: its output settled at each lo phase, with the servo held."""
+    levels = {}
+    for theta in (0, 90, 180, 270):
+        program = build("quad_tb.sv", "quad_tb", work, include, "verilator", {"THETA": theta})
+        folder = execute(program, os.path.join(work, f"quad_{theta}"), {"I_RF": current})
+        time, output = measure.read(os.path.join(folder, "model_if.txt"))
+        levels[theta] = measure.mean(time, output, 100e6, 300e-9, 10)
+    return quadrature_gain(levels, current)
 
 
 def model_rejection(work, include, simulator="verilator"):
@@ -506,6 +553,7 @@ def main(argv=None):
             print(f"model_noise_pa_rthz = {found['I_NOISE'] * 1e12:.4g}")
             print(f"model_if_noise_uv = {model_noise(work, include) * 1e6:.4g}")
             print(f"gain_error_db = {gain_error_db(icarus, transistor):.4g}")
+            print(f"kq_model_ohm = {model_quadrature(work, include):.5g}")
             return 0
 
         tones_program = build("two_tone_tb.sv", "two_tone_tb", work, include, "verilator")

@@ -51,6 +51,7 @@ xcintref vheldref vcr cap_cmim w=72u l=72u               ; as xcint
 * at fast_hot, near the integrator's lower rail.
 xmcr vcr ib vdd vdd sg13_lv_pmos w=1u l=4u               ; 1 ua
 xrcr vcr vss vss rppd w=0.5u l=420u                      ; about 220 kohm, vcr 0.23 to 0.26 v over the corners
+xcvcr vcr vss cap_cmim w=36u l=36u                       ; 1.2 pf, takes the charge that the hold parks on vcr
 
 * steering pair
 * Each side has its own 4 ua tail and the degeneration sits between the sources. With light

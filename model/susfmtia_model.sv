@@ -3,6 +3,8 @@
 module susfmtia_model #(
   parameter real F_LO = 90e6,
   parameter integer LO_HOLD = 0,
+  parameter integer QUAD = 0,
+  parameter real THETA = 0.0,
   parameter integer NOISE = 0,
   parameter integer SEED = 1
 ) (
@@ -43,11 +45,21 @@ module susfmtia_model #(
   real i_inj, i_noise, i_diff;
   real dv_pd, dv_in, dv_t, dx5, du;
 
+  // quadrature gate drive: a trapezoid between the held extremes, ramps of T_EDGE, lagging by THETA
+  function automatic real square(input real t_s);
+    real x, tri;
+    x = F_LO * t_s - THETA / 360.0;
+    x = x - $floor(x + 0.5);
+    tri = (1.0 - 4.0 * (x < 0.0 ? -x : x)) / (2.0 * T_EDGE * F_LO);
+    return tri > 1.0 ? 1.0 : (tri < -1.0 ? -1.0 : tri);
+  endfunction
+
   // triode shunt g(t) = G0 + BETA VA cos(w_lo t), so R_F(t) = R1 + R2 + R1 R2 g(t)
   function automatic real shunt(input real t_s, input real dvdd);
     real lo;
     if (LO_HOLD < 0) lo = G_TROUGH;
     else if (LO_HOLD > 0) lo = G_CREST;
+    else if (QUAD) lo = 0.5 * (G_CREST + G_TROUGH) + 0.5 * (G_CREST - G_TROUGH) * square(t_s);
     else lo = G0 + BETA * VA * $cos(2.0 * PI * F_LO * t_s);
     return lo + BETA * K_GATE * dvdd;
   endfunction
@@ -105,8 +117,8 @@ module susfmtia_model #(
     dx5 = (2.0 * v_in - x1 - B1 * x2 - B2 * x3 - B3 * x4 - B4 * x5) / B5;
     y = A0 * (x1 + A1 * x2 + A2 * x3);
 
-    // servo integrates the differential output, held in test mode
-    du = test_en ? 0.0 : GM_INT * (v_out - V_OS) / C_INT;
+    // servo integrates the differential output, held in test mode and in quadrature mode
+    du = (test_en || QUAD) ? 0.0 : GM_INT * (v_out - V_OS) / C_INT;
 
     v_pd = v_pd + DT * dv_pd;
     v_in = v_in + DT * dv_in;

@@ -194,3 +194,37 @@ def test_override_takes_out_only_the_given_parameters():
     lines = [".param vgs=0.3 other=2", "x1 a b c", ".param force=0", ".PARAM sense=1"]
     assert model.override(lines, {"vgs": 0.4, "force": 1}) == [".param other=2", "x1 a b c", ".PARAM sense=1"]
     assert model.override(lines, {}) == lines
+
+
+# quadrature gain and the gate drive's edges
+
+def test_quadrature_gain_known_answer_at_any_phase():
+    for phase in (0.0, 30.0, 200.0):
+        levels = {theta: 0.01 + 5000 * 1.6e-6 * math.cos(math.radians(phase - theta)) for theta in (0, 90, 180, 270)}
+        assert model.quadrature_gain(levels, 1.6e-6) == pytest.approx(5000, rel=1e-9)
+
+
+def test_quadrature_gain_needs_a_current():
+    with pytest.raises(model.BenchError):
+        model.quadrature_gain({0: 1.0, 90: 0.0, 180: -1.0, 270: 0.0}, 0.0)
+
+
+def trapezoid(ramp, freq=90e6):
+    time = numpy.arange(0, 700e-9, 5e-12)
+    x = freq * time - numpy.floor(freq * time + 0.5)
+    return time, 0.45 + 0.08 * numpy.clip((1 - 4 * numpy.abs(x)) / (2 * ramp * freq), -1, 1)
+
+
+def test_edge_time_of_a_known_ramp():
+    for ramp in (1.6e-9, 0.8e-9):
+        time, drive = trapezoid(ramp)
+        assert model.edge_time(time, drive) == pytest.approx(ramp, rel=0.01)
+
+
+def test_edge_time_fails_without_swing_or_edges():
+    time = numpy.arange(0, 700e-9, 5e-12)
+    with pytest.raises(model.BenchError):
+        model.edge_time(time, numpy.full_like(time, 0.45))
+    time, drive = trapezoid(1.6e-9)
+    with pytest.raises(model.BenchError):
+        model.edge_time(time, drive, lo=180e6)

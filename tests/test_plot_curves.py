@@ -205,3 +205,40 @@ def test_command_without_commit_or_arguments_fails(tmp_path):
     assert done.returncode == 1
     assert "commit" in done.stderr
     assert subprocess.run([sys.executable, str(SCRIPT)], capture_output=True).returncode != 0
+
+
+# quadrature
+
+def quad_waveform(gain=5000.0, phase=30.0):
+    time = numpy.arange(0, curves.QUAD_START + 8 * curves.QUAD_WINDOW + 1e-9, 0.1e-9)
+    output = numpy.zeros_like(time)
+    for index in range(8):
+        begin = curves.QUAD_START + index * curves.QUAD_WINDOW
+        theta = curves.quadrature.THETA[curves.quadrature.ORDER[index % 4]]
+        lag = phase + (90 if index >= 4 else 0)
+        output[time >= begin] = 1e-3 + gain * 1.6e-6 * math.cos(math.radians(lag - theta))
+    return time, output + 0.5e-3 * numpy.cos(2 * math.pi * 100e6 * time)
+
+
+def test_quad_reads_the_typical_run_and_checks_its_print(tmp_path):
+    time, output = quad_waveform()
+    printed = dict(curves.quadrature.channel(time, output, output, output, curves.QUAD_START, curves.QUAD_WINDOW, 100e6,
+                                             curves.QUAD_PERIODS, curves.QUAD_CURRENT))["kq_ohm"]
+    run = make_run(tmp_path, "quad", "quad", "typical", post_log=f"kq_ohm = {printed:.6g}\n")
+    write(run / "quad.txt", time, output)
+    _, _, levels, gain, phase, second = curves.quad(tmp_path)
+    assert gain == pytest.approx(5000, rel=1e-3)
+    assert (phase, second) == pytest.approx((30, 120), abs=0.1)
+    assert levels[0] == pytest.approx(1e-3 + 8e-3 * math.cos(math.radians(30)), rel=1e-3)
+    (run / "post.log").write_text("kq_ohm = 2500\n")
+    with pytest.raises(curves.CurveError):
+        curves.quad(tmp_path)
+
+
+def test_quad_refuses_a_short_run(tmp_path):
+    run = make_run(tmp_path, "quad", "quad", "typical", post_log="kq_ohm = 5000\n")
+    time, output = quad_waveform()
+    keep = time < curves.QUAD_START + 5 * curves.QUAD_WINDOW
+    write(run / "quad.txt", time[keep], output[keep])
+    with pytest.raises(curves.CurveError):
+        curves.quad(tmp_path)

@@ -30,6 +30,7 @@ and characteristic curves.
  LO 90 MHz --C--50R-- lo --> lo_driver --> vg (both M1 gates), senses tmid
  IREF 10 uA --------- iref -> bias --> 10 uA to every block
  RF clock --50R---- rfclk -> injector --> inp, with an identical idle output on inn
+ lo4x, rfclk, ph1 ph0 -> lo_phase --> lo_iq into lo_driver when quad_en is high
  outp/outn --> dc_servo --> sinks the photodiode's dc from inp, matched branch on inn
 ```
 
@@ -38,14 +39,16 @@ and characteristic curves.
 | core_amp | inp inn outp outn cmc ib vdd vss | three PMOS-input differential stages with rppd loads and NMOS bleed sinks, each pair in its own well (drawn) |
 | cmfb | outp outn cmc vcm ib vdd vss | holds the output common mode at vdd/4 from a low-passed rhigh divider (drawn) |
 | tnet | inp outn inn outp vg s vss | both halves: R2 and R1 (rhigh), M1 (6/0.5 um), MIM across R1 (drawn) |
-| lo_driver | lo tmid vg ib vdd vss | limiter on a constant-gm bias, level shift from a replica of M1 that follows tmid |
+| lo_driver | lo lo_iq quad_en tmid vg ib vdd vss | limiter on a constant-gm bias, level shift from a replica of M1 that follows tmid; quad_en swaps lo for lo_iq |
+| lo_phase | lo4x rfclk quad_en quad_hold ph1 ph0 lo_iq vdd vss | quadrature LO: counter on lo4x aligned to rfclk, 4:1 select, retiming flip-flop |
 | if_buffer | inp inn outp outn ib vdd vss | Sallen-Key low-pass and PMOS source followers |
 | injector | out outd rfclk en a0 a1 ib vdd vss | test-mode current of 1/8, 2/8 or 3/8 of IREF chopped by the RF clock |
-| dc_servo | outp outn inp inn hold ib vdd vss | integrator on the core outputs steering self-cascoded sinks on inp and inn, with 4 uA pedestals; hold freezes it |
+| dc_servo | outp outn inp inn test_en quad_hold ib vdd vss | integrator on the core outputs steering self-cascoded sinks on inp and inn, with 4 uA pedestals; test_en or quad_hold holds it |
 | bias | iref ibcore ibcmfb iblo ibbuf ibinj ibsrv vdd vss | cascoded NMOS mirror of the 10 uA reference |
 
-The top cell is `susfmtia inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd vss` in
-cells/susfmtia.spice, where hold is test_en. The injector code is a1 a0 = 01, 10, 11 for 1.25, 2.5 and 3.75 uA peak,
+The top cell is `susfmtia inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn vdd vss`
+in cells/susfmtia.spice. The quadrature pins (lo4x, quad_en, ph1, ph0, quad_hold) are held low in the
+heterodyne mode; the datasheet gives the quadrature mode and its sequence. The injector code is a1 a0 = 01, 10, 11 for 1.25, 2.5 and 3.75 uA peak,
 with test_en asserted.
 
 ## Test mode
