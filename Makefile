@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
 
-.PHONY: all pdk gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results k1-sweep gain-supply flow clean
+.PHONY: all pdk gds extract plots sim test measure-test signoff pending lo-sweep ifbuf-sweep injector-sweep rated crossings core-tails model-params two-tone curves results k1-sweep gain-supply quad-window flow clean
 
 all: test
 
@@ -102,6 +102,14 @@ gain-supply: extract
 	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log
 	$(PYTHON) doc/gain_supply.py build/gain_supply.log build/am_sideband.log --record "make gain-supply" > build/gain_supply.rst
 	mv build/gain_supply.rst doc/runs/gain_supply.rst
+
+# lo_iq's phase against the offset of lo4x's rising edge from rfclk's, over one lo4x period at
+# every corner; the jump of 90 deg marks the window that rfclk's edges must stay out of
+WINDOW_STEPS := $(shell seq -f "%.2fn" 0.05 0.1 2.45 | paste -sd,)
+quad-window: pdk
+	mkdir -p build
+	$(SIGNOFF) sim signoff/susfmtia.toml quad_window -j $(JOBS) --corner $(ALL_CORNERS) --at lo4x_delay=$(WINDOW_STEPS) --out build/quad_window | tee build/quad_window.log
+	$(PYTHON) doc/tabulate.py "Quadrature LO phase against the lo4x offset" "make quad-window" build/quad_window.log > build/quad_window.rst && mv build/quad_window.rst doc/runs/quad_window.rst
 
 # each block's shortest bench at the corners that cross the specification's ranges
 CROSSINGS := --corner ss_hot_bcs,ff_cold_wcs -j $(JOBS)

@@ -369,11 +369,11 @@ def quadrature_gain(levels, current):
 
 def model_quadrature(work, include, current=1.6e-6):
     """The model's K_q: its output settled at each lo phase, with the servo held."""
+    program = build("quad_tb.sv", "quad_tb", work, include, "verilator")
+    folder = execute(program, os.path.join(work, "quad"), {"I_RF": current})
     levels = {}
-    for theta in (0, 90, 180, 270):
-        program = build("quad_tb.sv", "quad_tb", work, include, "verilator", {"THETA": theta})
-        folder = execute(program, os.path.join(work, f"quad_{theta}"), {"I_RF": current})
-        time, output = measure.read(os.path.join(folder, "model_if.txt"))
+    for column, theta in enumerate((0, 90, 180, 270), start=1):
+        time, output = measure.read(os.path.join(folder, "model_if.txt"), column)
         levels[theta] = measure.mean(time, output, 100e6, 300e-9, 10)
     return quadrature_gain(levels, current)
 

@@ -47,11 +47,11 @@ module susfmtia_model #(
 
   // quadrature gate drive: a trapezoid between the held extremes, ramps of T_EDGE, lagging by THETA
   function automatic real square(input real t_s);
-    real x, tri;
+    real x, wave;
     x = F_LO * t_s - THETA / 360.0;
     x = x - $floor(x + 0.5);
-    tri = (1.0 - 4.0 * (x < 0.0 ? -x : x)) / (2.0 * T_EDGE * F_LO);
-    return tri > 1.0 ? 1.0 : (tri < -1.0 ? -1.0 : tri);
+    wave = (1.0 - 4.0 * (x < 0.0 ? -x : x)) / (2.0 * T_EDGE * F_LO);
+    return wave > 1.0 ? 1.0 : (wave < -1.0 ? -1.0 : wave);
   endfunction
 
   // triode shunt g(t) = G0 + BETA VA cos(w_lo t), so R_F(t) = R1 + R2 + R1 R2 g(t)
