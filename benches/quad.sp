@@ -15,25 +15,29 @@ clo loc lo 10p
 
 * photodiode tone, lagging by phi and then by phi + 90 deg from the fifth window on
 * The tone starts at 1 ps, so the operating point and the servo's null see the dc alone.
-bpd 0 pd i={quad_rf}*u(time - 1e-12)*cos(2*pi*100e6*time - pi/180*({phi} + 90*u(time - 820e-9)))
+bpd 0 pd i={quad_rf}*u(time - 1e-12)*cos(2*pi*100e6*time - pi/180*({phi} + 90*u(time - 7.4e-07)))
 
 * lo4x through 50 ohm, coherent with rfclk
 vlo4x lo4xs 0 pulse(0 {vdd} {lo4x_delay} 100p 100p 1.15n 2.5n)
 rlo4x lo4xs lo4x 50
 
 * The operating point is the acquired state with the servo tracking. quad_en rises before the
-* hold, and each window of 200 ns holds one code, 00 10 01 11 and again at the second phase.
+* hold, and each window of 180 ns holds one code, 00 10 01 11 and again at the second phase.
 ven enx 0 pwl(0 0 3.3n 0 3.4n {vdd})
 ren enx quad_en 1k
 vhold holdx 0 pwl(0 0 20n 0 20.1n {vdd})
 rhold holdx quad_hold 1k
-vph1 ph1x 0 pwl(0 0 220n 0 220.1n {vdd} 420n {vdd} 420.1n 0 620n 0 620.1n {vdd} 820n {vdd} 820.1n 0 1020n 0 1020.1n {vdd} 1220n {vdd} 1220.1n 0 1420n 0 1420.1n {vdd})
+vph1 ph1x 0 pwl(0 0 200n 0 200.1n {vdd} 380n {vdd} 380.1n 0 560n 0 560.1n {vdd} 740n {vdd} 740.1n 0 920n 0 920.1n {vdd} 1100n {vdd} 1100.1n 0 1280n 0 1280.1n {vdd})
 rph1 ph1x ph1 1k
-vph0 ph0x 0 pwl(0 0 420n 0 420.1n {vdd} 820n {vdd} 820.1n 0 1220n 0 1220.1n {vdd})
+vph0 ph0x 0 pwl(0 0 380n 0 380.1n {vdd} 740n {vdd} 740.1n 0 1100n 0 1100.1n {vdd})
 rph0 ph0x ph0 1k
 
+* reltol 1e-3 halves the run and moves each figure by under a tenth of its margin at typical
+* and fast_hot
+.options reltol=1e-3
+
 .save v(ifp) v(ifn)
-.tran {max_step} 1620n 0 {max_step}
+.tran {max_step} 1460n 0 {max_step}
 .control
 set num_threads=1
 run

@@ -37,6 +37,9 @@ rtb thold tb 1.5k
 vthold thold 0 0.3
 xcwire vg 0 cparasitic c=20f
 
+* reltol 1e-3 moves step_error_deg by under 0.01 deg at typical and slow_cold and saves a sixth
+.options reltol=1e-3
+
 * quad_off: the worst of the operating point and one rfclk period with quad_en low
 .save v(vg) v(tmid) v(rfclk) i(vphase)
 .control

@@ -33,16 +33,17 @@ xcint vheld vcr cap_cmim w=72u l=72u                     ; 8 pf to vcr, so vheld
 
 * held correction
 * The open tail still leaks about 1.4 nA at ff and 70 C, and the charge left on ots and odiode
-* would keep the pair and its mirror conducting for microseconds, decaying as 1/t. The hold
-* therefore also pulls both nodes to vss and opens the integrator's output from the capacitor,
-* parking it on vcr. Both ends of the open switch then sit near vcr, 0.2 V above its gate.
+* keeps the pair conducting for microseconds as it decays, so the hold also opens the
+* integrator's output from the capacitor through two switches in series and pulls it to vss.
+* The node between the switches is parked on vcr, so the switch next to the capacitor has both
+* ends near vcr, 0.2 V above its gate, and the integrator's own charge never reaches vcr.
 * The steering gate leaks about 40 pA at ff and 70 C, so the other steering gate is held on an
 * equal capacitor and the two drift together.
-xmsample vint track vheld vss sg13_lv_nmos w=0.3u l=2u   ; long, low leakage; its resistance is in series with 8 pf only
-xmpark vint hold vcr vss sg13_lv_nmos w=0.3u l=1u
-xmstopcs ots hold vss vss sg13_lv_nmos w=0.3u l=1u
-xmstopmirror odiode hold vss vss sg13_lv_nmos w=0.3u l=1u
-xmsampleref vcr track vheldref vss sg13_lv_nmos w=0.3u l=2u ; as xmsample
+xmsample1 vint track sample vss sg13_lv_nmos w=0.3u l=1u
+xmsample2 sample track vheld vss sg13_lv_nmos w=0.3u l=2u ; long, low leakage; its resistance is in series with 8 pf only
+xmpark sample hold vcr vss sg13_lv_nmos w=0.3u l=1u
+xmclear vint hold vss vss sg13_lv_nmos w=0.3u l=1u
+xmsampleref vcr track vheldref vss sg13_lv_nmos w=0.3u l=2u ; as xmsample2
 xcintref vheldref vcr cap_cmim w=72u l=72u               ; as xcint
 
 * control reference
@@ -51,7 +52,6 @@ xcintref vheldref vcr cap_cmim w=72u l=72u               ; as xcint
 * at fast_hot, near the integrator's lower rail.
 xmcr vcr ib vdd vdd sg13_lv_pmos w=1u l=4u               ; 1 ua
 xrcr vcr vss vss rppd w=0.5u l=420u                      ; about 220 kohm, vcr 0.23 to 0.26 v over the corners
-xcvcr vcr vss cap_cmim w=36u l=36u                       ; 1.2 pf, takes the charge that the hold parks on vcr
 
 * steering pair
 * Each side has its own 4 ua tail and the degeneration sits between the sources. With light
@@ -89,6 +89,7 @@ xw5 ots vss cparasitic c=5f
 xw6 odiode vss cparasitic c=5f
 xw7 vint vss cparasitic c=3f
 xw21 vheld vss cparasitic c=3f
+xw23 sample vss cparasitic c=2f
 xw22 vheldref vss cparasitic c=3f
 xw8 vcr vss cparasitic c=5f
 xw9 csp vss cparasitic c=10f

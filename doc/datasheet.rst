@@ -74,6 +74,10 @@ Blocks
    * - dc_servo
      - Integrator on the core outputs that sinks the photodiode's DC from the inputs
      - schematic
+   * - lo_phase
+     - Quadrature LO: a counter on lo4x aligned to rfclk, a 4:1 select and a retiming
+       flip-flop
+     - schematic
    * - bias
      - Cascoded NMOS mirror that hands a copy of the 10 uA reference to every block
      - schematic
@@ -81,7 +85,7 @@ Blocks
 Pins
 ----
 
-The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd vss``.
+The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en ph1 ph0 quad_hold ifp ifn vdd vss``.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +113,9 @@ The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd v
      - Bias reference for every block
    * - rfclk
      - input
-     - 0 V to vdd square wave at 100 MHz, through 50 Ohm
-     - Chopping clock of the injector, used in production test only
+     - 0 V to vdd square wave at 100 MHz with 50 % duty, through 50 Ohm
+     - Chopping clock of the injector in production test, and the fRF reference of the
+       quadrature mode
    * - test_en
      - input
      - CMOS logic, low in normal operation
@@ -119,6 +124,22 @@ The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 ifp ifn vdd v
      - input
      - CMOS logic
      - Injector code, amp1 the more significant bit
+   * - lo4x
+     - input
+     - 0 V to vdd square wave at 400 MHz, coherent with rfclk, through 50 Ohm
+     - Clock of the quadrature LO, running while quad_en is high
+   * - quad_en
+     - input
+     - CMOS logic, low in the heterodyne mode
+     - Selects the quadrature mode, aligns the LO phase to rfclk as it rises
+   * - ph1, ph0
+     - input
+     - CMOS logic
+     - LO phase 0, 90, 180 or 270 deg for codes 00, 01, 10, 11
+   * - quad_hold
+     - input
+     - CMOS logic
+     - Holds the dc servo and starts lo_iq
    * - ifp, ifn
      - output
      - differential 10 MHz IF, common mode 0.79 to 0.90 V
@@ -221,9 +242,119 @@ channel's own start-up, in which the output common mode, the LO swing and the IF
 within 3.95 us of the supply ramp (slow_cold), read against a run that starts from the settled
 operating point.
 
-The servo is held while test_en is high, so its integrator keeps the charge that it settled to
+The servo is held while test_en or quad_hold is high. The hold opens the integrator's tail,
+pulls the integrator's output to vss and opens it from the capacitor through two switches in
+series whose middle node is parked on vcr, and the reference steering gate is held on an equal
+capacitor, so the two gates' oxide leakage moves both together. Held with 10 mV at the core
+outputs, the outputs change by at most 0.063 % over 10 us (servo_hold_drift, fast_hot). In test
+mode its integrator keeps the charge that it settled to
 in the dark before the test, the injector's DC flows through the T-networks and each test step settles at the core loop's speed rather than the
 servo's.
+
+Quadrature mode
+---------------
+
+The quadrature mode gives the amplitude and phase of the tissue response at DC from the same
+channel, for a slow ADC. The LO runs at the modulation frequency fRF = 100 MHz in one of four
+phases theta, and the differential output settles to
+
+    V(theta) = V_off + K_q I_RF cos(phi - theta)
+
+where I_RF and phi are the photocurrent's amplitude and phase at fRF and V_off holds every term
+that does not depend on theta. I = V(0) - V(180) and Q = V(90) - V(270) are free of V_off, so
+A = sqrt(I^2 + Q^2) / (2 K_q) and phi = atan2(Q, I) less the channel's own phase at fRF. Both pass
+through one path, so they have no gain imbalance.
+
+lo_phase counts edges of lo4x. While quad_en is low it is cleared and its clock gates are shut.
+When quad_en rises, its counter takes rfclk for its first three edges and then runs on its own,
+so the LO phase keeps one relation to rfclk after any rise of quad_en. The select by ph1 ph0
+leaves through one retiming flip-flop on lo4x, so the phase steps are whole periods of lo4x
+whatever the select paths' delays and the duty cycle of lo4x. While quad_hold is low, lo_iq is
+held low. In the quadrature mode lo_driver's limiter takes lo_iq, shifted to 3/8 and 7/8 of vdd,
+in place of the lo pin, and is fully switched by it. VA_peak is that of the heterodyne mode
+within 1.3 mV at every corner, so the gate headroom and triode margin hold, and VA, the
+fundamental of the nearly square drive, is about 1.25 times VA_peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Pins
+     - Duration
+   * - Acquire
+     - quad_en high, lo4x running, quad_hold low; lo_iq static, gate drive at its trough,
+       servo tracking
+     - 50 us after any change of light
+   * - Hold
+     - quad_hold high; the servo holds at once and lo_iq starts one to two lo4x periods later
+     -
+   * - Four windows
+     - ph1 ph0 = 00, 10, 01, 11 in turn
+     - 70 ns of settling to 0.1 % of the step, then at least 10 periods of fRF averaged
+   * - Release
+     - quad_hold low
+     -
+
+lo4x must run for as long as quad_en is high, and a stop of lo4x needs a new rise of quad_en.
+rfclk is sampled on the rising edges of lo4x while the counter loads, so its edges must keep out
+of the sampling window: lo4x's rising edge must fall 0.45 to 2.45 ns after rfclk's rising edge
+(``make quad-window``, schematic, which finds the sampling instant between 0.05 and 0.35 ns
+across the corners). The testbenches use 1.25 ns.
+
+The channel's own phase at fRF is calibrated once in test mode, with lo4x coherent with rfclk:
+the injector replaces the photodiode, and the recovered phase less the injector's own lag gives
+the channel's phase. The injector's current lags rfclk's fundamental by 9.5 to 12.6 deg
+(0.26 to 0.35 ns) over the corners (injector_dc, schematic), and its block run prints that lag as
+iout_lag_deg at each corner.
+
+The IF low-pass passes the DC and attenuates the LO feedthrough at fRF and the sum product at
+2 fRF. The ripple left is at most 3.1 mV peak-to-peak on ifp - ifn and 1.6 mV on each of ifp and
+ifn (fast), 0.67 to 3.1 mV over the corners (quad bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - Worst (corner)
+   * - quad_gain
+     - K_q from the four windows at 1.6 uA
+     - 4 kOhm or more
+     - 5.92 kOhm (fast_hot)
+   * - quad_phase
+     - recovered phase of two photodiode phases 90 deg apart, against 90 deg
+     - within 1 deg
+     - 0.15 deg (fast_hot)
+   * - quad_amplitude_ratio
+     - ratio of their amplitudes, against 1
+     - within 1 %
+     - 0.54 % (fast_hot)
+   * - quad_steps
+     - phase of VA at fRF for each code against rfclk, against its multiple of 90 deg, over
+       three starts (a first rise of quad_en, a second rise 13.7 ns later in the lo4x cycle, an
+       acquire)
+     - within 0.5 deg
+     - 0.29 deg (slow_cold), 0.33 deg in 20 mismatch samples there
+   * - servo_hold_drift
+     - change of the core outputs' differential DC over 10 us held, with 10 mV at the outputs
+     - 0.1 % or less
+     - 0.063 % (fast_hot)
+   * - quad_off
+     - lo_phase supply current with quad_en low, lo4x and rfclk running
+     - under 1 uA
+     - 0.076 uA (fast_hot)
+
+The figures above come from signoff sim runs of the working tree of the quadrature change, with
+the core, CMFB and T-networks extracted. The results table below gives them at every corner from
+the clean-clone run. K_q is 11.3 kOhm at typical and spreads from 5.92 kOhm (fast_hot) to
+16.1 kOhm (slow_cold). The real-number model, with the gate drive a trapezoid between the held
+extremes, reads K_q = 11.39 kOhm at typical, and its bench prints kq_model_ohm at every corner.
+lo_phase draws 38 to 49 uA while running.
+
+.. figure:: plots/quadrature.png
+
+   V(theta) over the eight windows at typical, from ``signoff sim signoff/susfmtia.toml quad --corner typical`` in ``make curves``
 
 Production test
 ---------------

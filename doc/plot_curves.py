@@ -18,7 +18,7 @@ EXTREMES = {-1: "trough", 1: "crest"}
 LIGHTS = ("dark", "lit")
 LOOP_CORNERS = ("slow_cold", "fast_hot")
 # the quad bench's windows, as its post line reads them
-QUAD_START, QUAD_WINDOW, QUAD_PERIODS, QUAD_CURRENT = 20e-9, 200e-9, 10, 1.6e-6
+QUAD_START, QUAD_WINDOW, QUAD_PERIODS, QUAD_CURRENT = 20e-9, 180e-9, 10, 1.6e-6
 COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")
 
 
