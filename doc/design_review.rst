@@ -353,18 +353,30 @@ Findings on the quadrature mode and the verification budget
    * - 30
      - The quadrature LO phase has no reference after a reset or a clock stop.
      - serious
-     - Part of the quadrature mode, which is not built yet.
-     - Open with the quadrature mode.
+     - lo_phase's counter takes rfclk, sampled on lo4x, for the first three edges after each
+       rise of quad_en, lo4x runs while quad_en is high, and lo_iq is held low after the
+       retiming flip-flop while quad_hold is low.
+     - quad_steps at every corner over three starts (a first rise of quad_en, a second rise
+       13.7 ns later in the lo4x cycle, an acquire), and in 20 mismatch samples at slow_cold,
+       its worst corner; the planted select fault; ``make quad-window`` for the window of rfclk
+       against lo4x.
    * - 31
      - The held servo keeps integrating at fast_hot through its open tail switch.
      - serious
-     - Part of the quadrature mode, which is not built yet.
-     - Open with the quadrature mode.
+     - The hold also pulls the integrator's output to vss and opens it from the capacitor
+       through two switches in series whose middle node is parked on vcr, and the reference
+       steering gate is held on an equal capacitor, so the two gates' oxide leakage moves
+       both together. Held with the tail switch alone, the outputs moved 20.9 % in 10 us at
+       fast_hot.
+     - servo_hold_drift at every corner, and quad_amplitude_ratio at every corner; the
+       attempts are tabulated in the design notes.
    * - 32
      - The phase calibration passes through the injector's clock path.
      - minor
-     - Part of the quadrature mode, which is not built yet.
-     - Open with the quadrature mode.
+     - The injector's block run prints the lag of its current's fundamental behind rfclk
+       (iout_lag_deg, 9.5 to 12.6 deg over the corners), and the datasheet's calibration
+       takes it out.
+     - injector_dc at every corner.
 
 Findings on the repaired benches
 --------------------------------

@@ -1496,6 +1496,144 @@ triode margin falls by as much.
 At the ff, 0 C, wcs, 1.26 V crossing the triode margin reads 16.4 mV and the gate headroom
 457.6 mV (``make crossings`` on commit 53ea3a0, doc/runs/crossings.rst).
 
+Quadrature mode
+---------------
+
+The figures in this section come from signoff sim runs of the schematic blocks with the core,
+CMFB and T-networks extracted, on the working tree of the quadrature change (the quad, quad_steps,
+servo_hold, quad_window, injector_dc and lo_sweep benches), unless a run is named.
+
+LO phase cell
+~~~~~~~~~~~~~
+
+lo_phase holds seven static master-slave flip-flops of 18 devices on one complementary clock
+(ck, ckb) from a NAND gate of lo4x and quad_en, and 174 devices in all. quad_en low clears every
+flip-flop and shuts both clock gates, so no node moves while lo4x and rfclk run. While the load
+count (e1 to e3) is short of three edges, q0 takes rfclk through its own gate, and q1 follows q0.
+After that the pair runs as a Johnson counter, whose pattern continues rfclk's exactly when
+rfclk is four lo4x periods with 50 % duty. The select takes q0 or q1 by ph0 and inverts by ph1,
+the retiming flip-flop takes the select AND the synchronised quad_hold, and lo_iq leaves through
+a 2/4 um buffer into the level shift of lo_driver.
+
+The first cut had eight flip-flops of 24 devices, each with its own clock inverters, and a
+separate sampler of rfclk (288 devices). Every channel deck then carried it: the conversion deck
+took 41.7 s at typical against 30.4 s with the present cell, and the quad_steps block run took
+7.75 CPU minutes for 1.56 us. That run solved about 50 time points a nanosecond, set by the
+400 MHz edges, at 1.18 ms of device evaluation each against 0.2 ms for lo_driver alone, so the
+cost follows the device count and the simulated time, and both were cut.
+
+A design failure on the way: with a load of two edges and the enable chain leaving reset two
+gate delays after the counter, the first pass of quad_steps at typical sat 90 deg from the
+second and third. quad_en rose at 12.3 ns inside a high half-period of lo4x, and the short clock
+pulse that the gate let through reached the load count and q0 while rfclk's own gate was still
+shut, so q1 inherited a cleared q0 at the last load edge. The load now runs for three edges, so
+the two edges that set q0 and q1 are always whole ones.
+
+``make quad-window`` (doc/runs/quad_window.rst) sweeps the offset of lo4x's rising edge after
+rfclk's over one lo4x period in 0.1 ns steps at every corner. lo_iq's phase steps by one lo4x
+period where the sampling edge crosses rfclk's edge: between 0.05 and 0.15 ns (fast), 0.15 and
+0.25 ns (typical, fast_hot) and 0.25 and 0.35 ns (slow, slow_cold). The datasheet's window keeps
+lo4x's rising edge from 0.45 to 2.45 ns after rfclk's, and the benches use 1.25 ns.
+
+LO driver in the quadrature mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+quad_en swaps the lo pin for lo_iq at the limiter's input through two transmission gates. The
+level shift is a divider of rhigh from lo_iq, vss and a switched vdd in conductances of 4, 1 and
+3, so the input swings between 3/8 and 7/8 of vdd around ref at 5/8, far beyond what switches
+the limiter, and draws nothing in the heterodyne mode. VA_peak in the quadrature mode (quad_steps)
+against the heterodyne mode's running drive (lo_sweep):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Heterodyne VA_peak (mV)
+     - Quadrature VA_peak (mV)
+   * - typical
+     - 81.0
+     - 81.0
+   * - slow
+     - 90.8
+     - 91.2
+   * - fast
+     - 81.9
+     - 81.7
+   * - slow_cold
+     - 60.1
+     - 60.3
+   * - fast_hot
+     - 124.1
+     - 122.8
+
+Held servo
+~~~~~~~~~~
+
+servo_hold holds the servo at 20 ns, adds the photodiode current that gives 10 mV at the core
+outputs (scaled at each corner from a first 1 us run), and reads the outputs' change from the mean
+over 1.0 to 1.2 us to that over 11.0 to 11.2 us. The first microsecond is the channel's own
+response to the step. Attempts at fast_hot, each following from the node that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold
+     - Drift over 10 us at fast_hot
+     - What moved
+   * - Tail switch only (landed)
+     - 20.9 %
+     - the pair kept integrating on the open switch's leakage
+   * - Integrator output opened from the capacitor and parked on vcr
+     - 0.41 % (read from 0.2 us)
+     - vcr, 14 mV over microseconds, as the load mirror's gate decayed as 1/t into it
+   * - Sense pair's source and mirror gate pulled to vss as well
+     - about 0.2 %
+     - the steering gate's oxide leakage, 42 pA at 0.5 V in a scratch operating point, 2 uV/us on 8 pF
+   * - Reference steering gate held on an equal capacitor
+     - 0.16 %
+     - the difference of the two gates' leakage, which follow their own VSG
+   * - Steering pair 4/0.5 um instead of 8/1 um
+     - 0.073 %
+     - a quarter of the gate area, at the same W/L
+   * - 1.2 pF on vcr to take the kick of the hold
+     - 0.015 % (0.17 % at slow_cold)
+     - at slow_cold vcr's own recovery, about 0.4 us, lay inside the reading
+   * - Final: two switches in series, the node between them parked on vcr, the integrator's
+       output pulled to vss, the pair and mirror left alone, no capacitor on vcr
+     - 0.063 %
+     - the difference of the gates' leakage; typical 0.011 %, slow 0.013 %, fast 0.039 %,
+       slow_cold 0.023 %
+
+The kick on vcr at the hold fell from 195 mV (parked integrator output) to the switches' own
+charge once the integrator's charge went to vss instead. The steering range fell from 7.8 to
+6.7 uA with the smaller pair (model parameters at typical), against the 2.4 uA rated DC, and
+servo_rails, servo_loop and servo_startup hold (results table).
+
+Quadrature channel runs
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The quad deck starts from the operating point with the servo tracking and quad_en low, raises
+quad_en at 3.3 ns and quad_hold at 20 ns, and gives each code a window of 180 ns, of which the
+last ten periods of fRF are averaged. The windows settle to within 20 to 30 uV of a 30 mV step by
+70 ns (a run with 200 ns windows read every 20 ns). The photodiode's phase lags by 90 deg more
+from the fifth window on.
+
+A bench failure on the way: the photodiode tone was written as a cosine from t = 0, so the
+operating point saw 0.87 of its peak as DC and the servo's null took it. The windows then sat
+on -88 mV of offset that settled for microseconds, and the amplitude ratio read 0.51 %. The tone
+now starts at 1 ps. With the tone fixed, the first set still drifted by about -0.7 mV/us after
+the hold (0.30 % in the ratio), which a scratch run that held the servo 300 ns after lo_iq
+started traced to the hold and not to the LO driver: vcr's kick, then parked on the integrator's
+own charge. The final hold gives 0.079 % at typical.
+
+The model's K_q at typical (benches/model.py, the model with the gate drive a trapezoid between
+the held extremes with ramps of T_EDGE, 1.56 ns from the lo_drive block run) reads 11386 Ohm
+against 11315 Ohm from the transistors.
+
+The injector's current lags rfclk's fundamental by 10.9 deg at typical, 12.3 at slow, 10.0 at
+fast, 12.6 at slow_cold and 9.5 deg at fast_hot (injector_dc), 0.26 to 0.35 ns, which the
+calibration of the channel's own phase takes out.
+
 Verification budget
 -------------------
 
