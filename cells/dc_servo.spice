@@ -39,11 +39,11 @@ xcint vheld vcr cap_cmim w=72u l=72u                     ; 8 pf to vcr, so vheld
 * ends near vcr, 0.2 V above its gate, and the integrator's own charge never reaches vcr.
 * The steering gate leaks about 40 pA at ff and 70 C, so the other steering gate is held on an
 * equal capacitor and the two drift together.
-xmsample1 vint track sample vss sg13_lv_nmos w=0.3u l=1u
-xmsample2 sample track vheld vss sg13_lv_nmos w=0.3u l=2u ; long, low leakage; its resistance is in series with 8 pf only
+xmsample1 vint track sample vss sg13_lv_nmos w=0.15u l=0.13u
+xmsample2 sample track vheld vss sg13_lv_nmos w=0.15u l=0.5u ; least gate, which carries vdd ripple onto vheld
 xmpark sample hold vcr vss sg13_lv_nmos w=0.3u l=1u
 xmclear vint hold vss vss sg13_lv_nmos w=0.3u l=1u
-xmsampleref vcr track vheldref vss sg13_lv_nmos w=0.3u l=2u ; as xmsample2
+xmsampleref vcr track vheldref vss sg13_lv_nmos w=0.15u l=0.5u ; as xmsample2
 xcintref vheldref vcr cap_cmim w=72u l=72u               ; as xcint
 
 * control reference

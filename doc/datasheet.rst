@@ -246,7 +246,7 @@ The servo is held while test_en or quad_hold is high. The hold opens the integra
 pulls the integrator's output to vss and opens it from the capacitor through two switches in
 series whose middle node is parked on vcr, and the reference steering gate is held on an equal
 capacitor, so the two gates' oxide leakage moves both together. Held with 10 mV at the core
-outputs, the outputs change by at most 0.063 % over 10 us (servo_hold_drift, fast_hot). In test
+outputs, the outputs change by at most 0.068 % over 10 us (servo_hold_drift, fast_hot). In test
 mode its integrator keeps the charge that it settled to
 in the dark before the test, the injector's DC flows through the T-networks and each test step settles at the core loop's speed rather than the
 servo's.
@@ -339,7 +339,7 @@ ifn (fast), 0.67 to 3.1 mV over the corners (quad bench).
    * - servo_hold_drift
      - change of the core outputs' differential DC over 10 us held, with 10 mV at the outputs
      - 0.1 % or less
-     - 0.063 % (fast_hot)
+     - 0.068 % (fast_hot)
    * - quad_off
      - lo_phase supply current with quad_en low, lo4x and rfclk running
      - under 1 uA

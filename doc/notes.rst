@@ -1598,14 +1598,30 @@ response to the step. Attempts at fast_hot, each following from the node that mo
    * - 1.2 pF on vcr to take the kick of the hold
      - 0.015 % (0.17 % at slow_cold)
      - at slow_cold vcr's own recovery, about 0.4 us, lay inside the reading
-   * - Final: two switches in series, the node between them parked on vcr, the integrator's
-       output pulled to vss, the pair and mirror left alone, no capacitor on vcr
+   * - Two switches in series, the node between them parked on vcr, the integrator's output
+       pulled to vss, the pair and mirror left alone, no capacitor on vcr
      - 0.063 %
      - the difference of the gates' leakage; typical 0.011 %, slow 0.013 %, fast 0.039 %,
        slow_cold 0.023 %
+   * - Final: the same with switches of the least gate area (supply rejection, below)
+     - 0.068 %
+     - typical 0.014 %, slow_cold 0.013 %, fast 0.040 %
 
 The kick on vcr at the hold fell from 195 mV (parked integrator output) to the switches' own
-charge once the integrator's charge went to vss instead. The steering range fell from 7.8 to
+charge once the integrator's charge went to vss instead.
+
+A design failure on the way: with the series switches at 0.3/1 and 0.3/2 um, the nominal supply
+rejection at slow fell from 38.58 to 36.37 dB (psrr, worst at 0.2 MHz, near the servo's
+crossover). The switches' gates sit at vdd while the servo tracks, and their channel couples
+vdd's ripple onto vheld, whose only other load is the integrator's current output. Scratch runs
+at slow: 1 Ohm resistors in place of the two switches read 38.96 dB, the switches with their
+gates tied to vdd 36.37 dB, the reference gate back on vcr 36.21 dB and the steering pair back
+at 8/1 um 36.25 dB. The switches are now of the least gate area (0.15/0.13 um outside, where
+leakage goes to the parked node, and 0.15/0.5 um next to the capacitor, and the same for the
+reference gate's switch), which reads 38.42 dB at slow and 0.068 % of held drift at fast_hot. A
+hold that left the integrator on its capacitor and clamped the sense pair's source to vcr
+restored 38.92 dB but drifted 19.5 % at fast_hot, because the pair still conducts with its
+source 60 mV below its gates. The steering range fell from 7.8 to
 6.7 uA with the smaller pair (model parameters at typical), against the 2.4 uA rated DC, and
 servo_rails, servo_loop and servo_startup hold (results table).
 

@@ -365,7 +365,7 @@ def draw_quad(time, output, levels, gain, phase, second, note, path):
     axis.set_ylabel("V(theta) (mV)")
     axis.set_title(f"Quadrature mode at typical, 1.6 uA: K_q {gain / 1e3:.2f} kOhm, phi {phase:.1f} then {second:.1f} deg",
                    fontsize=9)
-    axis.legend(fontsize=7, loc="lower right")
+    axis.legend(fontsize=7, loc="center right")
     finish(pyplot, figure_, note, path)
 
 
