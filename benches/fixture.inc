@@ -15,9 +15,10 @@ iref vdd iref dc 10u pwl(0 {10u*(1-ramp)} 1u 10u)
 riref iref 0 1meg
 ciref iref 0 0.5p
 
-* rf clock through 50 ohm, 200 ps edges
+* rf clock through 50 ohm, 200 ps edges, and its estimated routing to the injector and lo_phase
 vclk clk 0 pulse(0 {vdd*clk_on} {clk_delay} 200p 200p 4.8n 10n)
 rclk clk rfclk 50
+crfclk rfclk 0 100f
 
 * test pins through the logic driver's output resistance
 rten ten test_en 1k

@@ -1529,6 +1529,12 @@ pulse that the gate let through reached the load count and q0 while rfclk's own 
 shut, so q1 inherited a cleared q0 at the last load edge. The load now runs for three edges, so
 the two edges that set q0 and q1 are always whole ones.
 
+A scratch block run of the cell alone swept quad_en's rise over one lo4x period in 50 ps steps
+at fast and slow, and every timing gave the right phase for all four codes, after a second rise
+and after quad_hold fell and rose again. Because the hold flip-flop samples quad_hold without
+regard to the count, the first lo_iq pulse after quad_hold rises can be shorter than 5 ns; it
+falls inside the first window's settling.
+
 ``make quad-window`` (doc/runs/quad_window.rst) sweeps the offset of lo4x's rising edge after
 rfclk's over one lo4x period in 0.1 ns steps at every corner. lo_iq's phase steps by one lo4x
 period where the sampling edge crosses rfclk's edge: between 0.05 and 0.15 ns (fast), 0.15 and
@@ -1641,6 +1647,14 @@ now starts at 1 ps. With the tone fixed, the first set still drifted by about -0
 the hold (0.30 % in the ratio), which a scratch run that held the servo 300 ns after lo_iq
 started traced to the hold and not to the LO driver: vcr's kick, then parked on the integrator's
 own charge. The final hold gives 0.079 % at typical.
+
+A bench failure on the way: with lo_phase's clock gate on rfclk, the testmode deck at slow
+stopped with "time reversal in Icarus Shim VPI" at 600.12 ns, where test_en rises and the RF
+clock starts together. ngspice rejected a step after the sequencer had taken its time, on the
+rfclk node, which had only the 50 Ohm source and a few femtofarads of gate. The same run with
+the servo of the heterodyne design failed the same way. benches/fixture.inc now carries an
+estimated 100 fF of routing on rfclk, which runs to the injector and lo_phase, and the testmode
+deck at slow then reads 1.02 %, as before.
 
 The model's K_q at typical (benches/model.py, the model with the gate drive a trapezoid between
 the held extremes with ramps of T_EDGE, 1.56 ns from the lo_drive block run) reads 11386 Ohm
