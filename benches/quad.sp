@@ -14,8 +14,10 @@ rlo los loc 50
 clo loc lo 10p
 
 * photodiode tone, lagging by phi and then by phi + 90 deg from the fifth window on
-* The tone starts at 1 ps, so the operating point and the servo's null see the dc alone.
-bpd 0 pd i={quad_rf}*u(time - 1e-12)*cos(2*pi*100e6*time - pi/180*({phi} + 90*u(time - 7.4e-07)))
+* The tone starts at 1 ps, so the operating point and the servo's null see the dc alone. The
+* phase steps 2.08 ns into the fifth window, where both phases give the same current, because a
+* step in the current stopped the run at slow_cold with reltol 1e-3.
+bpd 0 pd i={quad_rf}*u(time - 1e-12)*cos(2*pi*100e6*time - pi/180*({phi} + 90*u(time - 742.083e-9)))
 
 * lo4x through 50 ohm, coherent with rfclk
 vlo4x lo4xs 0 pulse(0 {vdd} {lo4x_delay} 100p 100p 1.15n 2.5n)

@@ -40,6 +40,8 @@ apins [tend a1d a0d] [ten a1x a0x] pins
 
 * steps of 1 us from 600 ns, each window 400 ns into its step; last_step=3 runs on to code 11
 .save v(ifp) v(ifn) i(vinj)
+* reltol 1e-3 moves gain_error_pct by 0.03 at slow and 0.07 at typical, against a margin of 9 %
+.options reltol=1e-3
 .tran {max_step} {last_step*1u+310n} 0 {max_step}
 .control
 run
