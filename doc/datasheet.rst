@@ -230,12 +230,12 @@ are filtered at about 2 MHz to keep the mirror noise off the inputs.
 
 The steering pair's reference vcr comes from 1 uA into a 220 kOhm rppd and lies between 0.23
 and 0.26 V at every corner, which leaves the steering tails in saturation at slow_cold and the
-integrator 74 mV from its lower rail at fast_hot.
+integrator 73 mV from its lower rail at fast_hot.
 
-The servo loop crosses over at 33 to 130 kHz with at least 71.9 deg of phase margin (slow_cold,
-LO crest) at every corner and both LO extremes. After the supply ramp it settles to 1 % of a
-1.6 uA photodiode DC within 13.4 us (slow), against 50 us allowed. Both figures come from
-the extracted core in the clean-clone .ci/run of commit 0298110, the margin from the combined
+The servo loop has at least 72.2 deg of phase margin (slow_cold, LO crest) at every corner and
+both LO extremes. After the supply ramp it settles to 1 % of a 1.6 uA photodiode DC within
+13.6 us (slow), against 50 us allowed. Both figures come from the extracted core in the
+clean-clone .ci/run of commit f0a5ff0, the margin from the combined
 return ratio of a voltage and a current injection. The integrator's capacitor returns to the
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
@@ -308,8 +308,9 @@ the channel's phase. The injector's current lags rfclk's fundamental by 9.5 to 1
 iout_lag_deg at each corner.
 
 The IF low-pass passes the DC and attenuates the LO feedthrough at fRF and the sum product at
-2 fRF. The ripple left is at most 3.1 mV peak-to-peak on ifp - ifn and 1.6 mV on each of ifp and
-ifn (fast), 0.67 to 3.1 mV over the corners (quad bench).
+2 fRF. The ripple left over the averaged windows is given below for every corner, at most
+3.1 mV peak-to-peak on ifp - ifn and 1.6 mV on each of ifp and ifn (fast). Each window averages
+whole periods of fRF, so the ripple does not enter the levels.
 
 .. list-table::
    :header-rows: 1
@@ -321,21 +322,21 @@ ifn (fast), 0.67 to 3.1 mV over the corners (quad bench).
    * - quad_gain
      - K_q from the four windows at 1.6 uA
      - 4 kOhm or more
-     - 5.92 kOhm (fast_hot)
+     - 5.95 kOhm (fast_hot)
    * - quad_phase
      - recovered phase of two photodiode phases 90 deg apart, against 90 deg
      - within 1 deg
-     - 0.15 deg (fast_hot)
+     - 0.083 deg (fast_hot)
    * - quad_amplitude_ratio
      - ratio of their amplitudes, against 1
      - within 1 %
-     - 0.54 % (fast_hot)
+     - 0.22 % (fast_hot)
    * - quad_steps
      - phase of VA at fRF for each code against rfclk, against its multiple of 90 deg, over
        three starts (a first rise of quad_en, a second rise 13.7 ns later in the lo4x cycle, an
        acquire)
      - within 0.5 deg
-     - 0.29 deg (slow_cold), 0.33 deg in 20 mismatch samples there
+     - 0.28 deg (slow_cold), 0.32 deg in 20 mismatch samples there
    * - servo_hold_drift
      - change of the core outputs' differential DC over 10 us held, with 10 mV at the outputs
      - 0.1 % or less
@@ -343,14 +344,43 @@ ifn (fast), 0.67 to 3.1 mV over the corners (quad bench).
    * - quad_off
      - lo_phase supply current with quad_en low, lo4x and rfclk running
      - under 1 uA
-     - 0.076 uA (fast_hot)
+     - 0.075 uA (fast_hot)
 
-The figures above come from signoff sim runs of the working tree of the quadrature change, with
-the core, CMFB and T-networks extracted. The results table below gives them at every corner from
-the clean-clone run. K_q is 11.3 kOhm at typical and spreads from 5.92 kOhm (fast_hot) to
-16.1 kOhm (slow_cold). The real-number model, with the gate drive a trapezoid between the held
-extremes, reads K_q = 11.39 kOhm at typical, and its bench prints kq_model_ohm at every corner.
-lo_phase draws 38 to 49 uA while running.
+The worst figures come from the clean-clone ``.ci/run`` of commit f0a5ff0, with the core, CMFB
+and T-networks extracted, and the results table gives them at every corner. The model bench
+prints the real-number model's K_q, with the gate drive a trapezoid between the held extremes,
+at every corner beside the transistors':
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K_q, transistors (kOhm)
+     - K_q, model (kOhm)
+     - Ripple on ifp - ifn, peak-to-peak (mV)
+   * - typical
+     - 11.34
+     - 11.39
+     - 1.58
+   * - slow
+     - 12.91
+     - 12.77
+     - 0.69
+   * - fast
+     - 8.63
+     - 8.76
+     - 3.10
+   * - slow_cold
+     - 16.13
+     - 16.31
+     - 0.89
+   * - fast_hot
+     - 5.95
+     - 5.88
+     - 2.39
+
+The ripple on each of ifp and ifn is half that on their difference. lo_phase draws 38 to 49 uA
+while running (quad_steps, schematic).
 
 .. figure:: plots/quadrature.png
 
@@ -481,8 +511,8 @@ gradient can still unbalance them.
 Results
 -------
 
-The table gives every row at every corner from the clean-clone ``.ci/run`` of commit 0298110
-(14 minutes on 8 cores, 64 CPU minutes), with its margin to the nearer limit, where signoff gave SIGNOFF PASS for core_amp, cmfb and
+The table gives every row at every corner from the clean-clone ``.ci/run`` of commit f0a5ff0
+(24 minutes on 8 cores, 165 CPU minutes), with its margin to the nearer limit, where signoff gave SIGNOFF PASS for core_amp, cmfb and
 tnet and SIGNOFF OPEN for the channel. The channel's rows run with the core amplifier, the CMFB
 and the T-networks extracted, the core's fingers merged into the schematic's units, and the
 other blocks as schematics. The core_amp, cmfb and tnet rows come from those blocks alone,
@@ -496,8 +526,8 @@ ratio, which reads 10 to 11 deg below a voltage injection alone at the LO trough
 The extracted mismatch run keeps one mismatch draw for each unit of the core, as the schematic
 does.
 
-Supply rejection holds 34 dB in every one of the 100 mismatch samples, with 1.9 dB to spare at
-slow (sample 20, 35.9 dB), and the nominal channel keeps 4.6 dB at slow. Two of the project's
+Supply rejection holds 34 dB in every one of the 100 mismatch samples, with 1.1 dB to spare at
+slow (sample 17, 35.1 dB), and the nominal channel keeps 4.4 dB at slow. Two of the project's
 own figures remain open. The ripple on the triode gate drive is 0.15 V/V at fast_hot (0.55 V/V
 before the LO driver's current sources were brought into saturation) against a budget of
 0.02 V/V (psrr bench, extracted), and the core tails' current moves 50 to 68 %/V of supply up to
@@ -612,7 +642,7 @@ IIP3 is taken from the real-number model with tones at 100 and 99.5 MHz, each wi
 an equal DC, and the LO at 91 MHz. The IF tones fall at 9 and 8.5 MHz and the third-order
 products at 9.5 and 8 MHz. IIP3 is where the slope-1 and slope-3 lines through the levels with a
 slope-3 product meet. It is 62.2 uA a tone at typical and 43.2 uA at slow_cold, the lowest of the
-five corners, against 5 uA required (iip3 bench in the CI run of commit 0298110, model parameters from the
+five corners, against 5 uA required (iip3 bench in the CI run of commit f0a5ff0, model parameters from the
 extracted core, CMFB and T-networks and the other blocks' schematics).
 
 .. figure:: plots/two_tone.png
@@ -653,7 +683,7 @@ conversion gain.
      - Differential IF output, V(ifp) - V(ifn)
 
 The model agrees with the transistors' conversion gain within 0.10 to 0.29 dB over the five
-corners (model bench in the CI run of commit 0298110), reading 1 to 4 % high at each. Its supply rejection,
+corners (model bench in the CI run of commit f0a5ff0), reading 1 to 4 % high at each. Its supply rejection,
 taken with the worst coupling between DC and 20 MHz, is 2 to 6 dB below the transistors'. The
 core's mismatch paths (pair wells and tails) are not in the model, so it gives the nominal
 channel's rejection only. Its input noise is white at the core's .noise figure at 100 MHz, with a

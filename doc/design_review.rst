@@ -329,8 +329,12 @@ Findings on the quadrature mode and the verification budget
      - Merging fingers alone brings an extracted run only down to the schematic's time, so the
        rows cannot fit 200 CPU minutes by that lever.
      - serious
-     - The simulator's options (KLU), coarser measured steps and shorter transients as well.
-     - The table of CPU minutes by bench in the design notes.
+     - The simulator's options (KLU), coarser measured steps and shorter transients as well;
+       with the quadrature mode, reltol 1e-3 on the quad, quad_steps and testmode decks where
+       their figures hold, the quadrature rows in one transient a corner, and the model's K_q
+       printed rather than run as a row.
+     - The table of CPU minutes by bench in the design notes: 165.0 CPU minutes in the
+       clean-clone run of f0a5ff0, with the quadrature benches.
    * - 28
      - The start-up and testmode runs stay over the 15-minute bound for a single run.
      - serious
@@ -339,7 +343,9 @@ Findings on the quadrature mode and the verification budget
        figure. The testmode run keeps its 40 ps step, because
        80 ps stopped and 60 ps took longer, and gains from KLU and the merged core.
      - Their CPU minutes in the table of the design notes (4.4 to 4.6 and 9.5 to 10.0 minutes a
-       run in the clean-clone run of 20ea48b), and their figures against the former settings.
+       run in the clean-clone run of 20ea48b; at most 4.5 and 6.9 in that of f0a5ff0, after
+       lo_phase joined the channel and testmode took reltol 1e-3), and their figures against
+       the former settings.
    * - 29
      - The mismatch run at every corner fails supply rejection at slow_cold.
      - serious

@@ -1646,7 +1646,8 @@ on -88 mV of offset that settled for microseconds, and the amplitude ratio read 
 now starts at 1 ps. With the tone fixed, the first set still drifted by about -0.7 mV/us after
 the hold (0.30 % in the ratio), which a scratch run that held the servo 300 ns after lo_iq
 started traced to the hold and not to the LO driver: vcr's kick, then parked on the integrator's
-own charge. The final hold gives 0.079 % at typical.
+own charge. In the clean-clone run of f0a5ff0, with the final hold and switches, the ratio reads
+0.060 % at typical and 0.22 % at fast_hot, and the phase 0.005 and 0.083 deg.
 
 A bench failure on the way: with lo_phase's clock gate on rfclk, the testmode deck at slow
 stopped with "time reversal in Icarus Shim VPI" at 600.12 ns, where test_en rises and the RF
@@ -1655,6 +1656,38 @@ rfclk node, which had only the 50 Ohm source and a few femtofarads of gate. The 
 the servo of the heterodyne design failed the same way. benches/fixture.inc now carries an
 estimated 100 fF of routing on rfclk, which runs to the injector and lo_phase, and the testmode
 deck at slow then reads 1.02 %, as before.
+
+Budget levers taken with the quadrature mode, each compared at typical and at its row's worst
+corner against reltol 1e-4 (scratch runs of the working tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure at reltol 1e-4
+     - At reltol 1e-3
+     - CPU
+   * - quad, typical
+     - K_q 11315 Ohm, phase 0.067 deg, ratio 0.079 %
+     - 11330 Ohm, 0.049 deg, 0.085 %
+     - about half
+   * - quad, fast_hot
+     - K_q 5921.9 Ohm, phase 0.148 deg, ratio 0.537 %
+     - 5925.6 Ohm, 0.096 deg, 0.575 %
+     -
+   * - quad_steps, typical and slow_cold
+     - 0.212 and 0.288 deg
+     - 0.205 and 0.282 deg
+     - a sixth less
+   * - testmode, typical and slow
+     - 0.267 and 1.030 %
+     - 0.198 and 1.057 %
+     - less, not timed apart from other runs
+
+The quad deck at reltol 1e-3 and slow_cold stopped with "timestep too small" in the clean-clone
+run of 106d673, where the photodiode's phase stepped at a window's start and its current jumped.
+The step now falls 2.08 ns later, where both phases give the same current, and a scratch run of
+that deck at slow_cold completes.
 
 The model's K_q at typical (benches/model.py, the model with the gate drive a trapezoid between
 the held extremes with ramps of T_EDGE, 1.56 ns from the lo_drive block run) reads 11386 Ohm
@@ -1844,18 +1877,17 @@ with beta R over the corners by design.
 CPU by bench
 ~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit 0298110 (empty HOME, `make test` on 8 cores) took 13.9
-minutes of wall time and 63.6 CPU minutes (62.3 user, 1.4 system). The same benches took 101.1
-CPU minutes in the clean-clone run of 01b89b6 and 94.2 in that of a76a970, on the same machine
-with the same netlists but for two devices; the machine's speed moved between the runs, so the
-budget is judged on the largest of the three. In the run of 0298110 the longest single
-simulation was the testmode deck at fast, 3.6 CPU minutes (6.1 in the run of 01b89b6). The
-table below was sampled from /proc every 2 s during that run, by the working folder of each
-process, from the start of the channel's configuration on; it holds 51.1 of the 63.6 minutes.
-The rest is the measurement tests, drawing and extraction and the block configurations that
-ran before the sampler started, the three planted faults' reruns, whose copies of the project
-lie outside the clone, the stock flow, which runs in its own folder, and processes shorter than
-one sample. The saturation row costs 0.15 CPU minutes.
+The clean-clone ``.ci/run`` of commit f0a5ff0 (empty HOME, ``make test`` on 8 cores, nothing else
+running) took 23.6 minutes of wall time and 165.0 CPU minutes (163.0 user, 2.0 system), within
+the budget of 200. Its longest single simulation was the testmode deck at fast, 6.9 CPU minutes.
+The same benches before the quadrature mode took 63.6 CPU minutes in the run of 0298110 and
+101.1 in that of 01b89b6. lo_phase adds 174 devices to every channel deck, and the channel decks
+took from about the same (conversion) to 2.5 times (psrr) their former CPU; the quadrature
+benches (quad, quad_steps, servo_hold) add 49.7 minutes. The run of 106d673, before testmode took reltol 1e-3, took 195.1 CPU
+minutes, 50.8 of them in testmode. The table below was sampled from /proc every 2 s during the
+run of f0a5ff0, by the working folder of each process; it holds 150.0 of the 165.0 minutes. The
+rest is the measurement tests, drawing and extraction, the stock flow and processes shorter than
+one sample.
 
 .. list-table::
    :header-rows: 1
@@ -1866,65 +1898,77 @@ one sample. The saturation row costs 0.15 CPU minutes.
      - Longest run
    * - testmode
      - 5
-     - 17.7
-     - 3.6 (fast)
+     - 33.5
+     - 6.9 (fast)
+   * - quad_steps, every corner, 20 samples at slow_cold and the planted select fault
+     - 30
+     - 29.5
+     - 1.2 (slow_cold)
    * - startup, the settled run and the ramp run
      - 5
-     - 9.7
-     - 2.0 (fast_hot)
-   * - model (block runs, model in Icarus and Verilator, conversion and psrr decks)
+     - 21.8
+     - 4.5 (slow_cold)
+   * - quad
      - 5
-     - 3.9
-     - 0.8 (fast)
+     - 19.0
+     - 4.1 (slow_cold)
    * - psrr, nominal and 20 samples at every corner
      - 105
-     - 3.3
-     - 0.06
+     - 8.1
+     - 0.2
+   * - model (block runs, the model in Icarus and Verilator with its K_q, conversion and psrr decks)
+     - 5
+     - 6.2
+     - 0.5 (typical)
    * - lodrive
      - 5
-     - 2.9
-     - 0.6 (slow)
+     - 5.9
+     - 1.3 (slow_cold)
    * - loop
      - 10
-     - 2.7
-     - 0.3 (slow_cold, trough)
-   * - conversion
-     - 5
-     - 2.4
-     - 0.5 (typical)
-   * - iip3 (block runs and the model's two-tone test)
-     - 5
-     - 1.6
-     - 0.4 (fast)
+     - 5.6
+     - 0.6 (slow_cold, trough)
+   * - conversion, with the limiter-load fault
+     - 10
+     - 4.7
+     - 0.6 (slow_cold)
    * - servo_startup
      - 5
-     - 1.4
-     - 0.3 (typical)
+     - 3.0
+     - 0.7 (slow)
+   * - iip3 (block runs and the model's two-tone test)
+     - 5
+     - 2.0
+     - 0.2 (fast)
+   * - servo_rails, nominal and 20 samples at typical and fast_hot, with the sense fault
+     - 50
+     - 1.6
+     - 0.1
    * - noise
      - 2
-     - 0.8
-     - 0.4 (crest)
-   * - servo_rails, nominal at every corner and 20 samples at typical and fast_hot
-     - 33 sampled of 45
-     - 0.5
-     - 0.05
-   * - sequencer's Icarus run around the model
-     - 1
-     - 0.2
-     - 0.2
-   * - servo_loop, supply, cmloop, offset, tnet_block
-     - 30
-     - 0.5
-     - 0.1 (supply)
-   * - lo_sat, the LO driver's saturation row
+     - 1.4
+     - 0.7
+   * - servo_hold
      - 5
-     - 0.15
-     - 0.04 (slow_cold)
+     - 1.2
+     - 0.3 (slow_cold)
+   * - servo_loop
+     - 10
+     - 0.6
+     - 0.1
+   * - lo_sat
+     - 5
+     - 0.5
+     - 0.1
+   * - every other bench
+     - 
+     - 0.9
+     - 
 
-The testmode deck is still the largest share, with its longest run under half the 15-minute
-bound in the slowest of the three runs. The make targets outside CI (gain-supply, crossings,
-curves) are not in this budget; the am_sideband runs of ``make gain-supply`` are its longest,
-a 2.3 us transient of the channel at each of three corners.
+The testmode deck is still the largest share. The make targets outside CI (gain-supply,
+crossings, curves, quad-window) are not in this budget. On a 2-core machine the run needs about
+83 minutes of CPU time on each core, inside the 120 minutes that CI allows, if that machine is
+as fast as this one.
 
 Simulator checks
 ----------------

@@ -80,15 +80,14 @@ its benches and its pass through the stock flow.
 
 The core amplifier, its CMFB and both T-networks are drawn (layout/draw.py) and every channel row
 runs on their extracted netlists, the core's with its fingers merged into the schematic's units
-(layout/merge_fingers.py). lo_driver, if_buffer, injector, dc_servo and bias run as schematics.
+(layout/merge_fingers.py). lo_driver, lo_phase, if_buffer, injector, dc_servo and bias run as schematics.
 signoff prints "on the schematic" for a row whenever at least one block of its runs came from a
 schematic, so every channel row reads so although the three drawn blocks ran extracted. No run
 of the channel with every block on its schematic was made for this table, so each row has its
 extracted figure alone. The figures come from one run of `.ci/run` on a clean clone of commit
-0298110 with an empty HOME (13.9 minutes on 8 cores, 63.6 CPU minutes, longest single run the
-testmode deck at fast with 3.6 CPU minutes; the same benches took 101.1 CPU minutes and 6.1 for
-that deck in the run of 01b89b6, as the machine's speed moved): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia, whose one open
-item is the own row gate_supply_ripple, on the pending list. The three planted faults of the
+f0a5ff0 with an empty HOME (23.6 minutes on 8 cores, 165.0 CPU minutes, longest single run the
+testmode deck at fast with 6.9 CPU minutes): SIGNOFF PASS for core_amp, cmfb and tnet, and SIGNOFF OPEN for susfmtia, whose one open
+item is the own row gate_supply_ripple, on the pending list. The four planted faults of the
 channel and the layout fault of tnet were caught. The worst corner is named, and the margin is
 the distance to the limit in the row's unit and in percent of the limit; the datasheet
 (doc/results.rst) gives every row at every corner.
@@ -99,12 +98,12 @@ the distance to the limit in the row's unit and in percent of the limit; the dat
 | conversion gain, every corner | 4 kOhm min | 5.62 kOhm | fast_hot | 1.62 kOhm (40 %) | met |
 | core loop phase margin, both LO extremes | 50 deg min | 55.2 deg | slow_cold, trough | 5.2 deg (10 %) | met |
 | common-mode loop phase margin | 50 deg min | 67.9 deg | fast | 17.9 deg (36 %) | met |
-| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.95 us | slow_cold | 1.05 us (21 %) | met |
+| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.96 us | slow_cold | 1.04 us (21 %) | met |
 | gate headroom below vdd | 0 mV min | 217 mV | fast_hot | 217 mV | met |
-| triode margin, from M1's own threshold | 0 mV min | 19.0 mV | slow_cold | 19.0 mV | met |
-| supply rejection, DC to 20 MHz | 34 dB min | 38.6 dB | slow | 4.6 dB (13 %) | met |
-| supply rejection, 20 mismatch samples at every corner | 34 dB min | 35.9 dB | slow, sample 20 | 1.9 dB (6 %) | met |
-| test-mode gain error, sequencer through d_cosim, dark hold | 10 % max | 1.02 % | slow | 8.98 % (90 %) | met |
+| triode margin, from M1's own threshold | 0 mV min | 18.6 mV | slow_cold | 18.6 mV | met |
+| supply rejection, DC to 20 MHz | 34 dB min | 38.4 dB | slow | 4.4 dB (13 %) | met |
+| supply rejection, 20 mismatch samples at every corner | 34 dB min | 35.1 dB | slow, sample 17 | 1.1 dB (3 %) | met |
+| test-mode gain error, sequencer through d_cosim, dark hold | 10 % max | 1.12 % | slow_cold | 8.88 % (89 %) | met |
 | input noise at 100 MHz (.noise estimate) | 8 pA/rtHz max | 4.85 pA/rtHz | typical, crest | 3.15 pA/rtHz (39 %) | met (stretch 5 met) |
 | supply current, test mode off | 12 mA max | 6.99 mA | typical | 5.01 mA (42 %) | met |
 | IIP3, model | 5 uA min | 43.2 uA | slow_cold | 38.2 uA (765 %) | met (stretch 10 met) |
@@ -114,22 +113,30 @@ the distance to the limit in the row's unit and in percent of the limit; the dat
 | routed sequencer, violations | 0 max | 0 | | 0 | met |
 | sequencer slack, slow, 5% derate | 0 ns min | 0.42 ns | | 0.42 ns | met |
 | sequencer slack, fast, 5% derate | 0 ns min | 0.18 ns | | 0.18 ns | met |
-| IF output offset, untrimmed | reported | 1.35 mV sigma | 20 samples | | reported |
+| IF output offset, untrimmed | reported | 1.59 mV sigma | 20 samples | | reported |
 | own: held gate-drive extremes, loop bench | 10 % max | 2.80 % | slow_cold | 7.20 % (72 %) | met |
 | own: held gate-drive extremes, noise bench | 10 % max | 1.18 % | typical | 8.82 % (88 %) | met |
 | own: gate-drive supply ripple, DC to 20 MHz | 0.02 V/V max | 0.152 V/V | fast_hot | -0.132 V/V (-662 %) | unmet, pending |
 | own: LO driver's least VDS - VDSAT | 20 mV min | 22.1 mV | fast_hot | 2.1 mV (10 %) | met |
-| own: dc servo loop phase margin | 60 deg min | 71.9 deg | slow_cold, crest | 11.9 deg (20 %) | met |
-| own: dc servo start-up to 1 % | 50 us max | 13.4 us | slow | 36.6 us (73 %) | met |
-| own: servo integrator saturation margin | 20 mV min | 73.7 mV | fast_hot | 53.7 mV (269 %) | met |
-| own: the same, 20 mismatch samples at typical and fast_hot | 20 mV min | 53.7 mV | fast_hot, sample 11 | 33.7 mV (168 %) | met |
+| own: dc servo loop phase margin | 60 deg min | 72.2 deg | slow_cold, crest | 12.2 deg (20 %) | met |
+| own: dc servo start-up to 1 % | 50 us max | 13.6 us | slow | 36.4 us (73 %) | met |
+| own: servo integrator saturation margin | 20 mV min | 73.4 mV | fast_hot | 53.4 mV (267 %) | met |
+| own: the same, 20 mismatch samples at typical and fast_hot | 20 mV min | 42.7 mV | fast_hot, sample 6 | 22.7 mV (113 %) | met |
+| own: quadrature conversion gain K_q at 1.6 uA | 4 kOhm min | 5.95 kOhm | fast_hot | 1.95 kOhm (49 %) | met |
+| own: quadrature phase of two photodiode phases, against 90 deg | 1 deg max | 0.083 deg | fast_hot | 0.92 deg (92 %) | met |
+| own: quadrature amplitude ratio of the two | 1 % max | 0.22 % | fast_hot | 0.78 % (78 %) | met |
+| own: LO phase steps against rfclk, three starts | 0.5 deg max | 0.28 deg | slow_cold | 0.22 deg (44 %) | met |
+| own: the same, 20 mismatch samples at slow_cold | 0.5 deg max | 0.32 deg | slow_cold, sample 13 | 0.18 deg (36 %) | met |
+| own: held servo drift over 10 us, 10 mV at the outputs | 0.1 % max | 0.068 % | fast_hot | 0.032 % (32 %) | met |
+| own: lo_phase supply current, quad_en low | 1 uA max | 0.075 uA | fast_hot | 0.93 uA (92 %) | met |
 
 The phase margins are the combined return ratio of a voltage and a current injection at the
 break. The voltage injection alone reads about 10 deg more at the trough. The supply rejection's
-mismatch run reads 36.90, 35.90, 37.72, 36.61 and 37.75 dB in its worst sample at typical, slow,
-fast, slow_cold and fast_hot. The LO driver now keeps every current source and cascode in
-saturation at every corner (design notes, "LO driver in saturation"), which took the worst
-sample at fast_hot from 35.91 to 37.75 dB and the gate ripple there from 0.55 to 0.15 V/V. The
+mismatch run reads 36.09, 35.10, 36.92, 36.63 and 37.47 dB in its worst sample at typical, slow,
+fast, slow_cold and fast_hot. Each added device reorders the fixed-seed draws, so each figure is
+the worst of its own 20. The LO driver keeps every current source and cascode in saturation at
+every corner (design notes, "LO driver in saturation"), which took the gate ripple at fast_hot
+from 0.55 to 0.15 V/V. The
 plan's 40 dB is not reached in the worst sample at any corner. Start-up is read against a run
 that starts from the settled operating point, because the servo still moves the outputs at the
 end of the 8 us ramp run.
@@ -143,7 +150,8 @@ straight line misses by up to 4.5 % (`make k1-sweep` on commit a3fb769, extracte
 tail fingers merged, not rerun since).
 The real-number model (model/susfmtia_model.sv), with parameters from block runs at each corner,
 reads 1 to 4 % above the transistors' conversion gain at every corner (0.10 to 0.29 dB), and its
-two-tone test gives IIP3 of 43.2 (slow_cold) to 71.1 uA (fast). The IF output offset is the
+two-tone test gives IIP3 of 43.2 (slow_cold) to 71.0 uA (fast). In the quadrature mode its K_q
+lies within 2 % of the transistors' at every corner (11.39 against 11.34 kOhm at typical). The IF output offset is the
 differential DC at ifp and ifn in the dark, with no trim. The dc servo holds the core outputs near
 its own offset, which is why the figure is far below the first cut's 34.5 mV. The conversion bench
 also prints the DC at the IF output with the photodiode's DC present (if_dc_mv, 0.31 mV at
@@ -167,13 +175,14 @@ which `make test` prints.
 
     make sim     # the channel at typical, printing the conversion gain
     make test    # the measurement code's tests, then signoff run on every configuration
-                 # 13.9 to 19.3 minutes on 8 cores and 63.6 to 101.1 CPU minutes in the last clean-clone runs; not timed on 2 cores
+                 # 23.6 minutes on 8 cores and 165.0 CPU minutes in the last clean-clone run; not timed on 2 cores
 
 Longer runs are make targets whose results are recorded in doc/runs: `make lo-sweep`,
 `make ifbuf-sweep`, `make injector-sweep`, `make core-tails`, `make rated` (the rated 2.4 uA
 input and the injector's third step), `make k1-sweep` (the conversion gain against VA at
 typical, with its straight-line fit and doc/plots/k1_va.png) and `make crossings` (ss, 70 C,
-bcs, 1.14 V and ff, 0 C, wcs, 1.26 V). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
+bcs, 1.14 V and ff, 0 C, wcs, 1.26 V) and `make quad-window` (the quadrature LO's phase against
+the offset of lo4x from rfclk at every corner). `make gds` builds the layouts from layout/draw.py into build/gds, `make extract`
 writes the core's extraction with its fingers merged into the schematic's units, which the channel simulates, and
 `make plots` draws doc/plots/layout_*.png from the built GDS. `make curves` runs the benches behind
 the datasheet's curves on the extracted channel and draws them into doc/plots. `make flow` runs
