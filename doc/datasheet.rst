@@ -536,7 +536,7 @@ before the LO driver's current sources were brought into saturation) against a b
 Characteristic curves
 ---------------------
 
-Every curve below comes from one ``make curves`` on a clean clone of commit eaad380, which ran
+Every curve below comes from one ``make curves`` on a clean clone of commit f0a5ff0, which ran
 the benches with ``signoff sim`` on two cores and drew the plots from the runs' own output
 files. The core
 amplifier, the CMFB and the T-networks ran from their extracted netlists and the other blocks
@@ -594,16 +594,16 @@ Supply rejection
    --samples 0``, plotted at the worst corner
 
 Rejection is the differential IF output per volt of supply ripple, referred to 0 dB at 1 V/V.
-slow is the worst corner, with 38.6 dB at 0.20 MHz when lit (2.4 uA DC) at the LO crest,
+slow is the worst corner, with 38.4 dB at 0.20 MHz when lit (2.4 uA DC) at the LO crest,
 above the servo's crossover and near the corner of the vcm filter. Dark, the rejection stays above 51 dB at every
-corner, and lit at the crest is the worst case at every corner (40.4 to 43.0 dB elsewhere).
+corner, and lit at the crest is the worst case at every corner (39.9 to 43.2 dB elsewhere).
 
 .. figure:: plots/supply_rejection_mismatch.png
 
    ``signoff sim signoff/susfmtia.toml psrr -j 2 --corner typical --samples 20``, fixed seeds
 
 The band spans the 20 mismatch samples at typical, each taken as the worst of the four cases at
-every frequency. The worst sample (18) reads 37.23 dB. Above 10 MHz the samples
+every frequency. The worst sample (17) reads 36.09 dB. Above 10 MHz the samples
 spread again towards the band edge. The other corners' mismatch runs are in the results above.
 
 Input current noise
