@@ -105,7 +105,9 @@ The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en 
    * - lo
      - input
      - 0.2 to 0.6 V peak at 90 MHz through a coupling capacitor, biased on chip at 5/8 vdd
-       through 90 kOhm
+       through 90 kOhm. Below 0.4 V peak the limiter does not switch fully, so VA and the
+       conversion gain are lower (VA 9 % lower at 0.2 V peak at typical, ``make lo-sweep`` on
+       commit ee32f22, schematic).
      - Local oscillator
    * - iref
      - input
@@ -135,7 +137,7 @@ The top cell is ``susfmtia inp inn lo iref rfclk test_en amp0 amp1 lo4x quad_en 
    * - ph1, ph0
      - input
      - CMOS logic
-     - LO phase 0, 90, 180 or 270 deg for codes 00, 01, 10, 11
+     - LO delayed by 0, 90, 180 or 270 deg for codes 00, 01, 10, 11
    * - quad_hold
      - input
      - CMOS logic
@@ -171,7 +173,7 @@ specification.
    * - Reference current into iref
      - 10 uA
    * - LO
-     - 90 MHz
+     - 90 MHz, 0.4 V peak for the conversion gain, from a 50 Ohm source through 10 pF into lo
    * - RF modulation
      - 100 MHz
    * - Photocurrent at 100 MHz
@@ -239,8 +241,8 @@ clean-clone .ci/run of commit f0a5ff0, the margin from the combined
 return ratio of a voltage and a current injection. The integrator's capacitor returns to the
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
-within 3.95 us of the supply ramp (slow_cold), read against a run that starts from the settled
-operating point.
+within 3.96 us of the end of a 1 us supply ramp (slow_cold), to 5 mV, 5 % and 1 dB of the
+settled state, read against a run that starts from the settled operating point.
 
 The servo is held while test_en or quad_hold is high. The hold opens the integrator's tail,
 pulls the integrator's output to vss and opens it from the capacitor through two switches in
@@ -260,8 +262,9 @@ phases theta, and the differential output settles to
 
     V(theta) = V_off + K_q I_RF cos(phi - theta)
 
-where I_RF and phi are the photocurrent's amplitude and phase at fRF and V_off holds every term
-that does not depend on theta. I = V(0) - V(180) and Q = V(90) - V(270) are free of V_off, so
+where I_RF is the photocurrent's amplitude at fRF, phi is its lag behind the fundamental of
+rfclk, theta is the LO's delay set by ph1 ph0, and V_off holds every term that does not depend
+on theta. I = V(0) - V(180) and Q = V(90) - V(270) are free of V_off, so
 A = sqrt(I^2 + Q^2) / (2 K_q) and phi = atan2(Q, I) less the channel's own phase at fRF. Both pass
 through one path, so they have no gain imbalance.
 
@@ -301,8 +304,9 @@ of the sampling window: lo4x's rising edge must fall 0.45 to 2.45 ns after rfclk
 (``make quad-window``, schematic, which finds the sampling instant between 0.05 and 0.35 ns
 across the corners). The testbenches use 1.25 ns.
 
-The channel's own phase at fRF is calibrated once in test mode, with lo4x coherent with rfclk:
-the injector replaces the photodiode, and the recovered phase less the injector's own lag gives
+The channel's own phase at fRF is calibrated in test mode at the temperature and supply of use,
+because the channel's phase and K_q move with both. lo4x runs coherent with rfclk, the injector
+replaces the photodiode, and the recovered phase less the injector's own lag gives
 the channel's phase. The injector's current lags rfclk's fundamental by 9.5 to 12.6 deg
 (0.26 to 0.35 ns) over the corners (injector_dc, schematic), and its block run prints that lag as
 iout_lag_deg at each corner.
@@ -550,9 +554,9 @@ Conversion gain
 
    ``signoff sim signoff/susfmtia.toml conversion -j 2 --corner typical,slow,fast,slow_cold,fast_hot``
 
-The gain is 10.43 kOhm at typical and spreads from 5.62 kOhm at fast_hot to 14.07 kOhm at
-slow_cold, 0.54 to 1.35 times the typical value. fast_hot keeps 1.62 kOhm above the
-specification's 4 kOhm.
+At 0.4 V peak of LO the gain is 10.43 kOhm at typical and spreads from 5.61 kOhm at fast_hot to
+14.07 kOhm at slow_cold, 0.54 to 1.35 times the typical value. fast_hot keeps 1.61 kOhm above
+the specification's 4 kOhm.
 
 Gain against supply
 ~~~~~~~~~~~~~~~~~~~

@@ -414,3 +414,9 @@ Findings on the repaired benches
      - A wire load on every net of the servo, equal on inp and inn, before its figures were
        taken.
      - psrr, servo_loop, servo_startup and servo_rails at every corner with the loads in place.
+   * - 36
+     - The datasheet omitted the gain's LO level, the start-up ramp and tolerances, the quadrature
+       phases' sense, and that the calibration holds at one temperature and supply.
+     - minor
+     - Each stated where it is read.
+     - Documents alone, from existing runs.

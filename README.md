@@ -94,11 +94,11 @@ the distance to the limit in the row's unit and in percent of the limit; the dat
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| conversion gain, typical | 4 kOhm min | 10.43 kOhm | typical | 6.43 kOhm (161 %) | met |
-| conversion gain, every corner | 4 kOhm min | 5.62 kOhm | fast_hot | 1.62 kOhm (40 %) | met |
+| conversion gain at 0.4 V peak of LO, typical | 4 kOhm min | 10.43 kOhm | typical | 6.43 kOhm (161 %) | met |
+| conversion gain at 0.4 V peak of LO, every corner | 4 kOhm min | 5.61 kOhm | fast_hot | 1.61 kOhm (40 %) | met |
 | core loop phase margin, both LO extremes | 50 deg min | 55.2 deg | slow_cold, trough | 5.2 deg (10 %) | met |
 | common-mode loop phase margin | 50 deg min | 67.9 deg | fast | 17.9 deg (36 %) | met |
-| start-up, CM, LO swing and IF tone, against the settled state | 5 us max | 3.96 us | slow_cold | 1.04 us (21 %) | met |
+| start-up, CM, LO swing and IF tone, from the end of a 1 us supply ramp to 5 mV, 5 % and 1 dB of the settled state | 5 us max | 3.96 us | slow_cold | 1.04 us (21 %) | met |
 | gate headroom below vdd | 0 mV min | 217 mV | fast_hot | 217 mV | met |
 | triode margin, from M1's own threshold | 0 mV min | 18.6 mV | slow_cold | 18.6 mV | met |
 | supply rejection, DC to 20 MHz | 34 dB min | 38.4 dB | slow | 4.4 dB (13 %) | met |
@@ -141,7 +141,7 @@ plan's 40 dB is not reached in the worst sample at any corner. Start-up is read 
 that starts from the settled operating point, because the servo still moves the outputs at the
 end of the 8 us ramp run.
 
-The conversion gain on the extracted core is 10.43, 11.38, 8.22, 14.07 and 5.62 kOhm at typical,
+The conversion gain on the extracted core at 0.4 V peak of LO is 10.43, 11.37, 8.22, 14.07 and 5.61 kOhm at typical,
 slow, fast, slow_cold and fast_hot. It rises with supply by 0.54 to 0.90 % per % (slow the most),
 and 20 mV peak of supply ripple at 1 MHz puts sidebands of -40.7 to -44.5 dBc beside the IF tone
 (`make gain-supply`, doc/runs/gain_supply.rst). At typical the gain rises with the gate drive
