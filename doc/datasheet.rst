@@ -242,7 +242,8 @@ return ratio of a voltage and a current injection. The integrator's capacitor re
 steering pair's reference, so the servo powers up at zero correction and plays no part in the
 channel's own start-up, in which the output common mode, the LO swing and the IF tone settle
 within 3.96 us of the end of a 1 us supply ramp (slow_cold), to 5 mV, 5 % and 1 dB of the
-settled state, read against a run that starts from the settled operating point.
+settled state, read against a run that starts from the settled operating point (startup bench,
+extracted core, same run).
 
 The servo is held while test_en or quad_hold is high. The hold opens the integrator's tail,
 pulls the integrator's output to vss and opens it from the capacitor through two switches in
